@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it by hand. Each fault that held is
+listed with its severity, the change made for it and the run that covers it. A second review added the cases
+S1 to S4. Runs named "pending" are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - From empty outputs at k = 0.05, SCM has no gate drive and cannot return C2, so the coil runs untuned and
+       the body-diode doubler stalls near 0.9 V, below the reset release.
+     - blocking
+     - Anti-parallel start diodes across SCM, an over-voltage freewheel on VO2 above 2.6 V while reset is held,
+       and the guard disarmed during reset.
+     - ``make startup`` (transistor cold start, not in CI); the settle row on the model (pending)
+   * - R2
+     - At k = 0.05 and 1 kohm, stops at high current let the tank swing past the rail, and the guard dumps C2
+       in every cycle (PCE 28 to 52 %).
+     - blocking
+     - Current-limited stops, freewheel entered only with reserve near a zero of the tank voltage, C2 dumps only
+       in fast-stop mode, guard counted as a fault path.
+     - pce row, guard_events of the pce bench
+   * - R3
+     - A freewheel outage at k = 0.03 costs 1.1 cycles of restart plus the wait for an edge, so VO1 falls to
+       1.11 to 1.13 V.
+     - blocking
+     - Freewheel only with both outputs above reserve, release at the edge that starts the needy output's
+       half.
+     - regulation_weak, regulation_weak_typical
+   * - R4
+     - Leaving freewheel at the wrong edge at k = 0.08 lets the tank enter MN's clamp at 214 mA, so VO1 reaches
+       1.29 V.
+     - blocking
+     - Release at the needy half's edge, fast-stop mode, link currents from a time-domain model.
+     - regulation_strong, regulation_strong_typical
+   * - R5
+     - Sixteen 4 mV steps reach 28 mV on one side, and a beta-multiplier ladder current drifts 15 % over
+       temperature.
+     - blocking
+     - Ladder current is VREF over a matched rhigh resistor held by an OTA loop; 4.5 mV steps reach 31.5 mV.
+     - trim_range, trim_error, ladder_loop_stability
+   * - R6
+     - A substrate S0X at VO1 has 0.33 V of overdrive, so its gate charge and pre-driver break the loss budget.
+     - serious
+     - S0X and SCM in isolated p-wells with the body switched to the lower terminal; every driver stage on
+       VDRV; controller current is I(VDDA) + I(VDDL).
+     - pce, controller_current
+   * - R7
+     - Input energy taken against VSS misses the coil's DC current, which returns through VO1.
+     - serious
+     - Input is the integral of (V(AC) - V(VO1)) times the whole coil current.
+     - ``tests/test_pce.py`` (DC coil current case), pce
+   * - R8
+     - An 8 ns guard path after a 111 mA stop lets 0.29 nC more into C_O1 and puts 3.3 V across MN.
+     - serious
+     - In fast-stop mode S0X closes at the stop; the guard trips at 0.4 V.
+     - regulation_strong, stress_strong, guard_delay bench
+   * - R9
+     - Sixteen 15-minute runs and 80 trim runs do not fit the CI time.
+     - serious
+     - PCE over cycles 41 to 100, a table of runs and minutes, 2 minutes a trim sample.
+     - CI time printed by ``.ci/run``
+   * - R10
+     - Budget arithmetic slips (PCE sums, conduction and gate-drive lines, swing after a stop).
+     - minor
+     - Budget rebuilt from time-domain currents.
+     - loss lines of the pce run
+   * - R11
+     - A uniform bench start decides the first event: from freewheel k = 0.03 starts 61 mV low, from a running
+       tank k = 0.08 stops first at 193 mA.
+     - blocking
+     - Each run starts the link in the state it holds in regulation, written into the decks by
+       ``tools/gen_benches.py``.
+     - regulation and pce decks
+   * - S1
+     - A cold start at k = 0.08 and 10 kohm releases reset with a running tank and no fast-stop mode, so the
+       first pulses overshoot VO1 and VO2 for over 30 cycles.
+     - blocking
+     - The selector resets into fast-stop mode and freewheel, so no pulse starts from a running tank.
+     - regulation_strong (starts from the selector's reset state); a transistor cold start at k = 0.08 is
+       pending
+   * - S2
+     - At k = 0.05 and 1 kohm the restart cost and the wait for an edge take VO1 below 1.14 V while the pce
+       row passes.
+     - blocking
+     - The pce bench prints error_pct and the project's row pce_regulation holds it to 5 %. The behavioural
+       study confirmed the case (see the control law document).
+     - pce_regulation (pending)
+   * - S3
+     - A stop tap that is a fixed fraction of VREF gives a stop current that follows the switch's on
+       resistance, from about 69 mA at 85 C to 115 mA at -20 C.
+     - serious
+     - Not fixed in the first circuit: the stop tap is still a ladder tap. A replica of each switch carrying a
+       reference current is the planned fix.
+     - regulation rows at slow_cold and fast_hot; a fast, cold regulation run is pending
+   * - S4
+     - Output comparator offset is neither trimmed nor tested, and the VO2 divider doubles it.
+     - serious
+     - Large input pairs, and a fixed-seed mismatch bench of both FULL levels with the divider, held to 3 mV.
+     - out_comp_threshold bench, rows full_level_vo1 and full_level_vo2

@@ -1,0 +1,30 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures name the run that made them.
+
+Floating switch bodies in the operating point
+---------------------------------------------
+The first operating point of ``power_stage`` put the isolated bodies of S0X and SCM at -5.8 V and drew 0.4 A
+from VO2 (hand run of the cell with AC, CT and VO1 at 1.2 V, schematic). With AC equal to VO1 both body
+switches are off, so the body has no DC path and the solver settled on a reverse-breakdown solution. Fix: an
+rhigh bleed of about 200 kohm from each body to VO1, and a ``.nodeset`` of both bodies in the whole-circuit
+decks. The AC-node capacitance of the cell then reads 8.9 pF at 1.2 V (same run), which the benches take off C2.
+
+Active diode turned off by a stale off comparator
+-------------------------------------------------
+In the behavioural study the off comparator still reported "off" for a few nanoseconds after the on
+comparator fired, because the input had passed the off threshold only just before, so every conduction ended
+at once and the tank swung into the body diodes (``model/study.py``, k = 0.08, VO1 1.57 V). Fix: a minimum
+on time of 4 ns in each active-diode chain, during which only EN low or a fast stop can turn the switch off.
+
+Control law out of reach at k = 0.03 and k = 0.05 (first attempt on regulation_weak and pce)
+-----------------------------------------------------------------------------------------------
+The baseline law (stops at 90 mA against a fixed tap, freewheel only above reserve) does not hold either
+output at 1 kohm. Each early stop leaves energy in the tank, the next clamp entry comes at a higher current
+(120 to 160 mA at k = 0.03), and the wait for the current to fall to the stop level delivers up to 80 mV more.
+Outputs reach VO1 1.33 V and VO2 2.71 V at k = 0.03 and 1.48 V and 2.98 V at k = 0.05
+(``python3 model/study.py``, model). Holding fast-stop mode at every stop caps the highs (VO1 1.23 V) but each
+stop discharges C2, so PCE falls to 30 to 46 %, and the restart after a freewheel still takes VO1 to 1.116 V
+at k = 0.03 (``python3 model/study.py --set always_fast=1 --set fast_clear_cycles=0``, model). No law of this
+family meets regulation and PCE together; the control law document gives the numbers.

@@ -1,0 +1,116 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {mn: 0.7 ohm at 2.375 V drive, ss cold} -120 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MN l=0.45u w=2400u ng=240 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=AC}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=GN}
+C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VSS}
+T {mp: 1 ohm, source and body on vo2} 280 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MP l=0.45u w=5000u ng=500 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -130 0 0 {name=l5 lab=VO2}
+C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=GP}
+C {lab_pin.sym} 420 -70 0 0 {name=l7 lab=AC}
+C {lab_pin.sym} 420 -100 0 0 {name=l8 lab=VO2}
+T {s0x: about 0.4 ohm at 1.3 V overdrive, body on the lower terminal} 680 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=MS0X l=0.45u w=16000u ng=800 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 0 {name=l9 lab=AC}
+C {lab_pin.sym} 780 -100 0 0 {name=l10 lab=GF}
+C {lab_pin.sym} 820 -70 0 0 {name=l11 lab=VO1}
+C {lab_pin.sym} 820 -100 0 0 {name=l12 lab=BF}
+T {body switches, small} 680 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 40 0 0 {name=MBF1 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 10 0 0 {name=l13 lab=BF}
+C {lab_pin.sym} 780 40 0 0 {name=l14 lab=VO1}
+C {lab_pin.sym} 820 70 0 0 {name=l15 lab=AC}
+C {lab_pin.sym} 820 40 0 0 {name=l16 lab=BF}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 40 0 0 {name=MBF2 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 10 0 0 {name=l17 lab=BF}
+C {lab_pin.sym} 980 40 0 0 {name=l18 lab=AC}
+C {lab_pin.sym} 1020 70 0 0 {name=l19 lab=VO1}
+C {lab_pin.sym} 1020 40 0 0 {name=l20 lab=BF}
+C {sg13g2_pr/isolbox.sym} 1200 -100 0 0 {name=DISF model=isolbox l=130u w=130u spiceprefix=X}
+C {lab_pin.sym} 1200 -160 0 0 {name=l21 lab=BF}
+C {lab_pin.sym} 1200 -100 0 0 {name=l22 lab=VO2}
+C {lab_pin.sym} 1200 -40 0 0 {name=l23 lab=VSS}
+T {scm: c2 return, always on, 0.2 ohm} 1380 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 0 {name=MSCM l=0.45u w=20000u ng=1000 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -130 0 0 {name=l24 lab=CT}
+C {lab_pin.sym} 1480 -100 0 0 {name=l25 lab=VDRV}
+C {lab_pin.sym} 1520 -70 0 0 {name=l26 lab=VO1}
+C {lab_pin.sym} 1520 -100 0 0 {name=l27 lab=BS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 40 0 0 {name=MBS1 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 10 0 0 {name=l28 lab=BS}
+C {lab_pin.sym} 1480 40 0 0 {name=l29 lab=VO1}
+C {lab_pin.sym} 1520 70 0 0 {name=l30 lab=CT}
+C {lab_pin.sym} 1520 40 0 0 {name=l31 lab=BS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 40 0 0 {name=MBS2 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 10 0 0 {name=l32 lab=BS}
+C {lab_pin.sym} 1680 40 0 0 {name=l33 lab=CT}
+C {lab_pin.sym} 1720 70 0 0 {name=l34 lab=VO1}
+C {lab_pin.sym} 1720 40 0 0 {name=l35 lab=BS}
+C {sg13g2_pr/isolbox.sym} 1900 -100 0 0 {name=DISS model=isolbox l=150u w=150u spiceprefix=X}
+C {lab_pin.sym} 1900 -160 0 0 {name=l36 lab=BS}
+C {lab_pin.sym} 1900 -100 0 0 {name=l37 lab=VO2}
+C {lab_pin.sym} 1900 -40 0 0 {name=l38 lab=VSS}
+T {start diodes: tank return before vdrv rises, 100 mA peak} 2080 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/dpantenna.sym} 2200 -100 0 0 {name=DST1 model=dpantenna l=60u w=60u spiceprefix=X}
+C {lab_pin.sym} 2200 -70 0 0 {name=l39 lab=CT}
+C {lab_pin.sym} 2200 -130 0 0 {name=l40 lab=VO1}
+C {sg13g2_pr/dpantenna.sym} 2400 -100 0 0 {name=DST2 model=dpantenna l=60u w=60u spiceprefix=X}
+C {lab_pin.sym} 2400 -70 0 0 {name=l41 lab=VO1}
+C {lab_pin.sym} 2400 -130 0 0 {name=l42 lab=CT}
+T {bleeds: hold the floating body near vo1 while both body switches are off} 680 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=RBF w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 170 0 0 {name=l67 lab=BF}
+C {lab_pin.sym} 800 230 0 0 {name=l68 lab=VO1}
+C {sg13g2_pr/rhigh.sym} 1500 200 0 0 {name=RBS w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 170 0 0 {name=l69 lab=BS}
+C {lab_pin.sym} 1500 230 0 0 {name=l70 lab=VO1}
+T {final stages on vdrv, about 1/8 of the switch} -120 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MNP l=0.45u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l43 lab=VDRV}
+C {lab_pin.sym} -20 300 0 0 {name=l44 lab=NDRVB}
+C {lab_pin.sym} 20 330 0 0 {name=l45 lab=GN}
+C {lab_pin.sym} 20 300 0 0 {name=l46 lab=VDRV}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 420 0 0 {name=MNN l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 390 0 0 {name=l47 lab=GN}
+C {lab_pin.sym} -20 420 0 0 {name=l48 lab=NDRVB}
+C {lab_pin.sym} 20 450 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 20 420 0 0 {name=l50 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MPP l=0.45u w=600u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l51 lab=VDRV}
+C {lab_pin.sym} 380 300 0 0 {name=l52 lab=PDRV}
+C {lab_pin.sym} 420 330 0 0 {name=l53 lab=GP}
+C {lab_pin.sym} 420 300 0 0 {name=l54 lab=VDRV}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=MPN l=0.45u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 390 0 0 {name=l55 lab=GP}
+C {lab_pin.sym} 380 420 0 0 {name=l56 lab=PDRV}
+C {lab_pin.sym} 420 450 0 0 {name=l57 lab=VSS}
+C {lab_pin.sym} 420 420 0 0 {name=l58 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=MFP l=0.45u w=1200u ng=120 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l59 lab=VDRV}
+C {lab_pin.sym} 780 300 0 0 {name=l60 lab=FDRVB}
+C {lab_pin.sym} 820 330 0 0 {name=l61 lab=GF}
+C {lab_pin.sym} 820 300 0 0 {name=l62 lab=VDRV}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 420 0 0 {name=MFN l=0.45u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 390 0 0 {name=l63 lab=GF}
+C {lab_pin.sym} 780 420 0 0 {name=l64 lab=FDRVB}
+C {lab_pin.sym} 820 450 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 820 420 0 0 {name=l66 lab=VSS}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=AC}
+C {iopin.sym} -400 -370 0 0 {name=p2 lab=CT}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=VO1}
+C {iopin.sym} -400 -310 0 0 {name=p4 lab=VO2}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=VSS}
+C {iopin.sym} -400 -250 0 0 {name=p6 lab=VDRV}
+C {ipin.sym} -400 -220 0 0 {name=p7 lab=NDRVB}
+C {ipin.sym} -400 -190 0 0 {name=p8 lab=PDRV}
+C {ipin.sym} -400 -160 0 0 {name=p9 lab=FDRVB}
+C {opin.sym} -300 -130 0 0 {name=p10 lab=GN}
+C {opin.sym} -300 -100 0 0 {name=p11 lab=GP}
+C {opin.sym} -300 -70 0 0 {name=p12 lab=GF}
