@@ -34,3 +34,29 @@ benches:
 study:
 	$(PYTHON) model/study.py
 	$(PYTHON) model/study.py --set always_fast=1 --set fast_clear_cycles=0
+
+MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
+STDCELL_SPICE_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+# whole-circuit deck run by hand at the typical corner, outside the sign-off
+build/%/run.sp: benches/%.sp netlists selector
+	@mkdir -p $(dir $@)
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(dir $@)
+	{ head -n 1 $<; \
+	  for lib in cornerMOSlv.lib:mos_tt cornerMOShv.lib:mos_tt cornerRES.lib:res_typ cornerCAP.lib:cap_typ \
+	             cornerHBT.lib:hbt_typ cornerDIO.lib:dio_tt; do \
+	    echo ".lib $(MODELS)/$${lib%%:*} $${lib##*:}"; done; \
+	  echo ".include $(STDCELL_SPICE_LIB)"; \
+	  for cell in $(NETLISTS) build/selector/selector.spice; do echo ".include $(abspath .)/$$cell"; done; \
+	  echo ".option method=gear reltol=1e-4 rshunt=1e9"; \
+	  echo ".param vdd=2.5 vdd_logic=1.2"; \
+	  tail -n +2 $< | sed -e 's|\$$ROOT|$(abspath .)|' -e 's|^\.control|.control\nset num_threads=1|'; \
+	} > $@
+
+startup: build/startup/run.sp
+	cd build/startup && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
+	  status=$$?; grep -E '^(settle_us|release|vo2_peak|vo1_end|vo2_end)' run.log; exit $$status
+
+typical-%: build/%/run.sp
+	cd build/$* && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
+	  status=$$?; grep -E ' = ' run.log | grep -v '^ *$$'; exit $$status

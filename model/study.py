@@ -63,6 +63,9 @@ class Law:
     fast_clear_cycles: int = 2
     always_fast: int = 0
     early_release: int = 0
+    t_release: float = 0.0
+    no_latch: int = 0
+    stop_at_once: int = 0
     # delays (s)
     t_full: float = 2e-9
     t_reserve: float = 5e-9
@@ -221,6 +224,7 @@ class Result:
     fast_entries: int = 0
     stop_currents: list = field(default_factory=list)
     body_charge: float = 0.0
+    stress: float = 0.0
 
     @property
     def error_pct(self):
@@ -236,6 +240,7 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
     fast_q = start == "freewheel" or bool(law.always_fast)
     interval_cycles = 0
     short_intervals = 0
+    hold_until = 0.0
     on_n = on_p = False
     since_n = since_p = 0.0
     armed_n = armed_p = True
@@ -310,8 +315,9 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
             if fw_q:
                 own = (rising and not f2) or (not rising and not f1)
                 early = (rising and not f1) or (not rising and not f2)
-                if own or (law.early_release and early):
+                if own or (law.early_release and early and not fast_q):
                     fw_q = False
+                    hold_until = t + law.t_release
                     if interval_cycles < law.fast_clear_cycles:
                         short_intervals += 1
                         if short_intervals >= 2:
@@ -325,28 +331,29 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
                         fast_q = True
                         result.fast_entries += 1
             else:
-                enter = (f1 and f2) if fast_q else (r1 and r2)
+                enter = (f1 and f2 and not law.no_latch) if fast_q else (r1 and r2)
                 if enter:
                     fw_q = True
                     interval_cycles = 0
 
         stop_all = fast_q and f1 and f2
-        en = not fw_q and not stop_all
+        holding = t < hold_until
+        en = not fw_q and not stop_all and not holding
         g_n = guard_n.update(t, ac < -law.guard)
         g_p = guard_p.update(t, ac > vo2 + law.guard)
         guard = (g_n and not en) or (g_p and not en)
         if guard and not guard_was:
             result.guard_events += 1
         guard_was = guard
-        fw_req = fw_out.update(t, fw_q or stop_all) or guard
+        fw_req = fw_out.update(t, fw_q or stop_all or holding) or guard
 
         # active diodes
         n_on_now = cmp_n_on.update(t, ac < law.n_on)
         n_off_now = cmp_n_off.update(t, ac > (law.n_stop if f1 else law.n_off))
-        n_fast = fast_n.update(t, fast_q and f1)
+        n_fast = fast_n.update(t, (fast_q or law.stop_at_once) and f1)
         p_on_now = cmp_p_on.update(t, ac - vo2 > law.p_on)
         p_off_now = cmp_p_off.update(t, ac - vo2 < (law.p_stop if f2 else law.p_off))
-        p_fast = fast_p.update(t, fast_q and f2)
+        p_fast = fast_p.update(t, (fast_q or law.stop_at_once) and f2)
         if on_n and ((n_off_now and t - since_n > law.t_blank) or not en or n_fast):
             on_n = False
             armed_n = False
@@ -389,6 +396,7 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
 
         if trace is not None:
             trace.append((t, vt, vo1, vo2, i2, int(on_n), int(on_p), int(switches["f"]), int(fw_q), int(fast_q), int(f1), int(f2)))
+        result.stress = max(result.stress, vo2 - ac, ac)
         result.vo1_min = min(result.vo1_min, vo1)
         result.vo1_max = max(result.vo1_max, vo1)
         result.vo2_min = min(result.vo2_min, vo2)
@@ -430,14 +438,15 @@ def main(argv=None):
         if not hasattr(law, name):
             parser.error(f"no law parameter {name}")
         setattr(law, name, type(getattr(law, name))(float(value)))
-    print("| case | vo1 min | vo1 max | vo2 min | vo2 max | error % | guard | s0x/cycle | pce % |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print("| case | vo1 min | vo1 max | vo2 min | vo2 max | error % | guard | s0x/cycle | pce % | switch stress V | body nC |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     for name in args.cases:
         case = CASES[name]
         link = Link(k=case["k"], rl1=case["rl1"], rl2=case["rl2"])
         r = run_law(link, law, case["start"], dt=args.dt)
         print(f"| {name} | {r.vo1_min:.4f} | {r.vo1_max:.4f} | {r.vo2_min:.4f} | {r.vo2_max:.4f} | "
-              f"{r.error_pct:.2f} | {r.guard_events} | {r.s0x_entries / r.cycles:.2f} | {r.pce:.1f} |")
+              f"{r.error_pct:.2f} | {r.guard_events} | {r.s0x_entries / r.cycles:.2f} | {r.pce:.1f} | "
+              f"{r.stress:.2f} | {r.body_charge * 1e9:.2f} |")
         sys.stdout.flush()
 
 
