@@ -1,0 +1,141 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import trim  # noqa: E402
+
+
+def linear(untrimmed, step=trim.STEP_MV):
+    return {code: untrimmed + (code - trim.UNTRIMMED) * step for code in trim.CODES}
+
+
+class Chip:
+    """Synthetic chip: each threshold is a line in the code, measured exactly."""
+
+    def __init__(self, lines):
+        self.lines = lines
+        self.calls = []
+
+    def __call__(self, codes):
+        self.calls.append(dict(codes))
+        return {name: self.lines[name][code] for name, code in codes.items()}
+
+
+def test_known_answer():
+    # untrimmed values 8, 3, 6.5 and 2 mV from target
+    chip = Chip({"n_on": linear(-48.0), "n_off": linear(-2.0), "p_on": linear(46.5), "p_off": linear(3.0)})
+    codes, table = trim.search(chip)
+    assert codes == {"n_on": 9, "n_off": 6, "p_on": 6, "p_off": 7}
+    assert table["n_on"][9] == pytest.approx(-39.0)
+    assert len(chip.calls) <= 5
+
+
+def test_search_reaches_the_ends():
+    chip = Chip({"n_on": linear(-75.0), "n_off": linear(25.0), "p_on": linear(40.0), "p_off": linear(5.0)})
+    codes, _ = trim.search(chip)
+    assert codes == {"n_on": 15, "n_off": 0, "p_on": 7, "p_off": 7}
+
+
+def test_uneven_steps_pick_the_measured_best():
+    # the step shrinks above code 7, so the straight line misses by one code
+    line = {code: -52.0 + code * 4.5 if code <= 7 else -20.5 + (code - 7) * 3.0 for code in trim.CODES}
+    chip = Chip({"n_on": line, "n_off": linear(-5.0), "p_on": linear(40.0), "p_off": linear(5.0)})
+    codes, table = trim.search(chip)
+    best = min(trim.CODES, key=lambda code: abs(line[code] + 40.0))
+    assert codes["n_on"] == best
+    assert abs(table["n_on"][codes["n_on"]] + 40.0) <= 1.5
+
+
+def test_step_off_by_factor_two_is_refused():
+    with pytest.raises(trim.TrimError):
+        trim.predict_code(linear(-40.0, step=9.0), -40.0)
+    with pytest.raises(trim.TrimError):
+        trim.predict_code(linear(-40.0, step=2.25), -40.0)
+
+
+def test_swapped_sign_is_refused():
+    with pytest.raises(trim.TrimError):
+        trim.predict_code(linear(-40.0, step=-4.5), -30.0)
+
+
+def test_predict_uses_the_step():
+    # 9 mV above target at code 7 is two codes down, not one or four
+    assert trim.predict_code({0: -31.5 + 9.0, 7: 9.0, 15: 36.0 + 9.0}, 0.0) == 5
+
+
+def test_best_code_in_both_orders():
+    assert trim.best_code({3: -41.0, 4: -38.5}, -40.0) == 3
+    assert trim.best_code({4: -38.5, 3: -41.0}, -40.0) == 3
+    assert trim.best_code({3: -38.5, 4: -41.0}, -40.0) == 4
+    assert trim.best_code({4: -41.0, 3: -38.5}, -40.0) == 4
+
+
+def test_best_code_tie_goes_to_untrimmed():
+    assert trim.best_code({6: -42.0, 7: -38.0}, -40.0) == 7
+    assert trim.best_code({7: -38.0, 8: -42.0}, -40.0) == 7
+
+
+def test_reach():
+    assert trim.reach(linear(-40.0)) == pytest.approx(31.5)
+    lopsided = linear(-40.0)
+    lopsided[0] = -69.0
+    assert trim.reach(lopsided) == pytest.approx(29.0)
+    with pytest.raises(trim.TrimError):
+        trim.reach({7: -40.0, 15: -4.0})
+
+
+def test_parse_figures():
+    text = "noise\nn_on = -0.0401\nn_off = -5.2e-3\nother = 3\n"
+    assert trim.parse_figures(text, ["n_on", "n_off"]) == {"n_on": -0.0401, "n_off": -0.0052}
+
+
+@pytest.mark.parametrize("text", [
+    "n_on = -0.04\n",
+    "n_on = -0.04\nn_off = \n",
+    "n_on = -0.04\nn_off = abc\n",
+    "n_on = -0.04\nn_off = nan\n",
+    "n_on = -0.04\nn_off = -0.005\nn_off = -0.006\n",
+    "",
+])
+def test_parse_figures_refuses_missing_or_garbled(text):
+    with pytest.raises(trim.TrimError):
+        trim.parse_figures(text, ["n_on", "n_off"])
+
+
+def test_search_refuses_a_lost_measurement():
+    def measure(codes):
+        return {"n_on": -40.0, "n_off": -5.0, "p_on": 40.0}
+
+    with pytest.raises(trim.TrimError):
+        trim.search(measure)
+
+
+def test_codes_outside_range_are_refused():
+    with pytest.raises(trim.TrimError):
+        trim.best_code({16: -40.0}, -40.0)
+    with pytest.raises(trim.TrimError):
+        trim.tie_lines({"n_on": -1})
+
+
+def test_ties_round_trip(tmp_path):
+    codes = {"n_on": 9, "n_off": 6, "p_on": 0, "p_off": 15}
+    path = tmp_path / "ties.spice"
+    trim.write_ties(path, codes)
+    text = path.read_text()
+    assert "vtie_trim_n_on3 TRIM_N_ON3 VDDA 0" in text
+    assert "vtie_trim_n_on2 TRIM_N_ON2 VSS 0" in text
+    assert "vtie_trim_p_on0 TRIM_P_ON0 VSS 0" in text
+    assert trim.read_ties(path) == codes
+
+
+def test_ties_garbled_are_refused(tmp_path):
+    path = tmp_path / "ties.spice"
+    trim.write_ties(path, {"n_on": 9, "n_off": 6, "p_on": 0, "p_off": 15})
+    path.write_text(path.read_text().replace("= 9 (1001)", "= 9 (1011)"))
+    with pytest.raises(trim.TrimError):
+        trim.read_ties(path)
+    path.write_text("* TRIM_N_ON = 9 (1001)\n")
+    with pytest.raises(trim.TrimError):
+        trim.read_ties(path)
