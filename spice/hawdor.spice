@@ -11,7 +11,7 @@ xad_n AC VSS VDDA VDRV vlp vln vbn vbp en_n_h fon full1 fast_h
 + TRIM_N_ON3 TRIM_N_ON2 TRIM_N_ON1 TRIM_N_ON0 TRIM_N_OFF3 TRIM_N_OFF2 TRIM_N_OFF1 TRIM_N_OFF0 ndrvb on_n ad_n
 xad_p AC VO2 VSS VDDA VDRV vlp vln vbn vbp en_p_h fon full2 fast_h
 + TRIM_P_ON3 TRIM_P_ON2 TRIM_P_ON1 TRIM_P_ON0 TRIM_P_OFF3 TRIM_P_OFF2 TRIM_P_OFF1 TRIM_P_OFF0 pdrv on_p ad_p
-xfw fw_h ovp gn gp gf VDRV VSS fdrvb fon fw_driver
+xfw fw_h ovp trn trp rstn_h gn gp gf VDRV VSS fdrvb fon fw_driver
 
 * bias, references and sensing
 xbias VDDA VSS VO1 vbn vbp rstn_h ovp bias_por
@@ -24,12 +24,8 @@ xguard AC VO2 VSS VDDA vbn vbp trn trp guard
 * level shifters into and out of the selector
 xdown_full1 full1 full1_l VDDL VSS shift_down
 xdown_full2 full2 full2_l VDDL VSS shift_down
-xdown_res1 res1 res1_l VDDL VSS shift_down
-xdown_res2 res2 res2_l VDDL VSS shift_down
-xdown_trn trn trn_l VDDL VSS shift_down
-xdown_trp trp trp_l VDDL VSS shift_down
 xdown_rst rstn_h rst_l VDDL VSS shift_down
-xselector CLK rst_l full1_l full2_l res1_l res2_l trn_l trp_l en_n en_p fw fast VDDL VSS selector
+xselector CLK rst_l full1_l full2_l en_n en_p fw fast VDDL VSS selector
 xup_en_n en_n en_n_h VDDL VDDA VSS shift_up
 xup_en_p en_p en_p_h VDDL VDDA VSS shift_up
 xup_fw fw fw_h VDDL VDDA VSS shift_up

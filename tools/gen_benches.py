@@ -9,6 +9,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import study  # noqa: E402
 
+# selector flip-flops at t = 0: freewheel reads as both halves equal
+SELECTOR_STATE = {
+    "running": {"fw_q_rise": 1, "fw_q_fall": 0},
+    "freewheel": {"fw_q_rise": 0, "fw_q_fall": 0},
+}
+
 BENCHES = {
     "regulation_weak": dict(k=0.03, rl=1e3, start="running",
                             title="regulation_weak: k = 0.03, 1 kohm on each output, clamped running start"),
@@ -27,6 +33,16 @@ def trim_ties():
         for bit in UNTRIMMED:
             nets.append("vdda" if bit == "1" else "0")
     return " ".join(nets)
+
+
+def flip_flop_ic(start, supply):
+    """Hold each selector flip-flop's master and slave at its state during the operating point."""
+    lines = []
+    for register, value in SELECTOR_STATE[start].items():
+        node = f"xdut.xselector.x{register}_reg"
+        high, low = (f"{supply:.4f}", "0") if value else ("0", f"{supply:.4f}")
+        lines.append(f".ic v({node}.net5)={high} v({node}.net4)={high} v({node}.net2)={low} v({node}.net6)={low}")
+    return "\n".join(lines)
 
 
 def deck(name, k, rl, start, title):
@@ -89,10 +105,13 @@ spreset_vo2 pre2 vo2 hold 0 preset_switch
 ipreset_tx tx2 tx1 pwl(0 {i1:.6e} 5p 0)
 ipreset_rx rx1 ac pwl(0 {-i2:.6e} 5p 0)
 
-* the selector starts from its reset state, forced only during the operating point
-.ic v(xdut.rst_l)=0
+* selector in the state it holds at this point of regulation, forced only during the operating point
+{flip_flop_ic(start, vo1)}
 .nodeset v(xdut.xpower.bf)={vo1:.3f} v(xdut.xpower.bs)={vo1:.3f}
 
+* looser truncation and Newton tolerances than the block benches, because 100 cycles at reltol 1e-4
+* would take over an hour on one thread
+.option reltol=1e-3 trtol=20
 .tran 1n {t_end:.6e}
 .control
 set filetype=binary

@@ -7,6 +7,9 @@ S {}
 E {}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=FW}
 C {ipin.sym} -200 -370 0 0 {name=p2 lab=OVP}
+C {ipin.sym} -300 -370 0 0 {name=p90 lab=TRN}
+C {ipin.sym} -300 -340 0 0 {name=p91 lab=TRP}
+C {ipin.sym} -300 -310 0 0 {name=p92 lab=ARM}
 C {ipin.sym} -200 -340 0 0 {name=p3 lab=GN}
 C {ipin.sym} -200 -310 0 0 {name=p4 lab=GP}
 C {ipin.sym} -200 -280 0 0 {name=p5 lab=GF}
@@ -35,7 +38,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -370 0 1 {name=p14 sig_type=std_logic lab=REQUEST_N}
+C {lab_pin.sym} 380 -370 0 1 {name=p14 sig_type=std_logic lab=REQUEST_MID2}
 C {lab_pin.sym} 340 -400 0 0 {name=p15 sig_type=std_logic lab=OVP}
 C {lab_pin.sym} 380 -430 0 1 {name=p16 sig_type=std_logic lab=REQUEST_MID}
 C {lab_pin.sym} 380 -400 0 1 {name=p17 sig_type=std_logic lab=VDRV}
@@ -456,3 +459,77 @@ C {lab_pin.sym} 860 600 0 0 {name=p143 sig_type=std_logic lab=GF_LOW}
 C {lab_pin.sym} 900 630 0 1 {name=p144 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 600 0 1 {name=p145 sig_type=std_logic lab=VSS}
 T {half of M33} 840 645 0 0 0.2 0.2 {}
+T {guard branch: request also while armed and AC is past a rail} 600 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -480 0 0 {name=M41
+l=0.4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -450 0 1 {name=p93 sig_type=std_logic lab=REQUEST_N}
+C {lab_pin.sym} 580 -480 0 0 {name=p94 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 620 -510 0 1 {name=p95 sig_type=std_logic lab=REQUEST_MID2}
+C {lab_pin.sym} 620 -480 0 1 {name=p96 sig_type=std_logic lab=VDRV}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -480 0 0 {name=M42
+l=0.4u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -450 0 1 {name=p97 sig_type=std_logic lab=REQUEST_MID3}
+C {lab_pin.sym} 780 -480 0 0 {name=p98 sig_type=std_logic lab=TRN}
+C {lab_pin.sym} 820 -510 0 1 {name=p99 sig_type=std_logic lab=REQUEST_MID2}
+C {lab_pin.sym} 820 -480 0 1 {name=p100 sig_type=std_logic lab=VDRV}
+T {stacked pair, twice the width} 760 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -480 0 0 {name=M43
+l=0.4u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -450 0 1 {name=p101 sig_type=std_logic lab=REQUEST_N}
+C {lab_pin.sym} 980 -480 0 0 {name=p102 sig_type=std_logic lab=TRP}
+C {lab_pin.sym} 1020 -510 0 1 {name=p103 sig_type=std_logic lab=REQUEST_MID3}
+C {lab_pin.sym} 1020 -480 0 1 {name=p104 sig_type=std_logic lab=VDRV}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -640 0 0 {name=M44
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -670 0 1 {name=p105 sig_type=std_logic lab=REQUEST_N}
+C {lab_pin.sym} 580 -640 0 0 {name=p106 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 620 -610 0 1 {name=p107 sig_type=std_logic lab=GUARD_MID}
+C {lab_pin.sym} 620 -640 0 1 {name=p108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -640 0 0 {name=M45
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -670 0 1 {name=p109 sig_type=std_logic lab=GUARD_MID}
+C {lab_pin.sym} 780 -640 0 0 {name=p110 sig_type=std_logic lab=TRN}
+C {lab_pin.sym} 820 -610 0 1 {name=p111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -640 0 1 {name=p112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -640 0 0 {name=M46
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -670 0 1 {name=p113 sig_type=std_logic lab=GUARD_MID}
+C {lab_pin.sym} 980 -640 0 0 {name=p114 sig_type=std_logic lab=TRP}
+C {lab_pin.sym} 1020 -610 0 1 {name=p115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -640 0 1 {name=p116 sig_type=std_logic lab=VSS}

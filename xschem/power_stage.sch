@@ -16,7 +16,7 @@ C {lab_pin.sym} 420 -130 0 0 {name=l5 lab=VO2}
 C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=GP}
 C {lab_pin.sym} 420 -70 0 0 {name=l7 lab=AC}
 C {lab_pin.sym} 420 -100 0 0 {name=l8 lab=VO2}
-T {s0x: about 0.4 ohm at 1.3 V overdrive, body on the lower terminal} 680 -200 0 0 0.2 0.2 {}
+T {s0x: about 0.4 ohm at 1.3 V overdrive, body on the lower terminal; its isolated p-well and deep n-well junctions are not simulated} 680 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=MS0X l=0.45u w=16000u ng=800 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l9 lab=AC}
 C {lab_pin.sym} 780 -100 0 0 {name=l10 lab=GF}
@@ -33,10 +33,6 @@ C {lab_pin.sym} 1020 10 0 0 {name=l17 lab=BF}
 C {lab_pin.sym} 980 40 0 0 {name=l18 lab=AC}
 C {lab_pin.sym} 1020 70 0 0 {name=l19 lab=VO1}
 C {lab_pin.sym} 1020 40 0 0 {name=l20 lab=BF}
-C {sg13g2_pr/isolbox.sym} 1200 -100 0 0 {name=DISF model=isolbox l=130u w=130u spiceprefix=X}
-C {lab_pin.sym} 1200 -160 0 0 {name=l21 lab=BF}
-C {lab_pin.sym} 1200 -100 0 0 {name=l22 lab=VO2}
-C {lab_pin.sym} 1200 -40 0 0 {name=l23 lab=VSS}
 T {scm: c2 return, always on, 0.2 ohm} 1380 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 0 {name=MSCM l=0.45u w=20000u ng=1000 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 0 {name=l24 lab=CT}
@@ -53,17 +49,17 @@ C {lab_pin.sym} 1720 10 0 0 {name=l32 lab=BS}
 C {lab_pin.sym} 1680 40 0 0 {name=l33 lab=CT}
 C {lab_pin.sym} 1720 70 0 0 {name=l34 lab=VO1}
 C {lab_pin.sym} 1720 40 0 0 {name=l35 lab=BS}
-C {sg13g2_pr/isolbox.sym} 1900 -100 0 0 {name=DISS model=isolbox l=150u w=150u spiceprefix=X}
-C {lab_pin.sym} 1900 -160 0 0 {name=l36 lab=BS}
-C {lab_pin.sym} 1900 -100 0 0 {name=l37 lab=VO2}
-C {lab_pin.sym} 1900 -40 0 0 {name=l38 lab=VSS}
-T {start diodes: tank return before vdrv rises, 100 mA peak} 2080 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/dpantenna.sym} 2200 -100 0 0 {name=DST1 model=dpantenna l=60u w=60u spiceprefix=X}
-C {lab_pin.sym} 2200 -70 0 0 {name=l39 lab=CT}
-C {lab_pin.sym} 2200 -130 0 0 {name=l40 lab=VO1}
-C {sg13g2_pr/dpantenna.sym} 2400 -100 0 0 {name=DST2 model=dpantenna l=60u w=60u spiceprefix=X}
-C {lab_pin.sym} 2400 -70 0 0 {name=l41 lab=VO1}
-C {lab_pin.sym} 2400 -130 0 0 {name=l42 lab=CT}
+T {start devices: diode-connected, return the tank current before vdrv rises, 100 mA at about 0.8 V} 2080 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -100 0 0 {name=MST1 l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -130 0 0 {name=l39 lab=CT}
+C {lab_pin.sym} 2180 -100 0 0 {name=l40 lab=CT}
+C {lab_pin.sym} 2220 -70 0 0 {name=l41 lab=VO1}
+C {lab_pin.sym} 2220 -100 0 0 {name=l42 lab=VO1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -100 0 0 {name=MST2 l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 0 {name=l71 lab=VO1}
+C {lab_pin.sym} 2380 -100 0 0 {name=l72 lab=VO1}
+C {lab_pin.sym} 2420 -70 0 0 {name=l73 lab=CT}
+C {lab_pin.sym} 2420 -100 0 0 {name=l74 lab=CT}
 T {bleeds: hold the floating body near vo1 while both body switches are off} 680 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=RBF w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l67 lab=BF}
