@@ -57,6 +57,8 @@ startup: build/startup/run.sp
 	cd build/startup && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^(settle_us|release|vo2_peak|vo1_end|vo2_end)' run.log; exit $$status
 
+.PRECIOUS: build/%/run.sp
+
 typical-%: build/%/run.sp
 	cd build/$* && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
 	  status=$$?; grep -E ' = ' run.log | grep -v '^ *$$'; exit $$status

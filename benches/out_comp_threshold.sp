@@ -18,19 +18,17 @@ ro1 vo1src vo1 1
 vo2src vo2src 0 pwl(0 2.490 0.2u 2.490 1.2u 2.585 2.2u 2.490 2.4u 2.490 {2.4u+8n/0.48} {2.490+0.08/0.48} 2.5u {2.490+0.08/0.48})
 ro2 vo2src vo2 1
 
-xfull1 vo1 vref vdda 0 vbn vbp full1 res1 out_comp
+xfull1 vo1 vref vdda 0 vbn vbp full1 out_comp
 xdiv vo2 0 div vo2_divider
-xfull2 div vref vdda 0 vbn vbp full2 res2 out_comp
+xfull2 div vref vdda 0 vbn vbp full2 out_comp
 
-* selector and level-shifter inputs
+* stop-path inputs
 cf1 full1 0 20f
-cr1 res1 0 20f
 cf2 full2 0 20f
-cr2 res2 0 20f
 
 .control
 set num_threads=1
-save v(vo1) v(vo2) v(full1) v(full2) v(res1) v(res2) v(vdda) i(vdda)
+save v(vo1) v(vo2) v(full1) v(full2) v(vdda) i(vdda)
 tran 0.05n 2.5u
 let half = v(vdda)[0] / 2
 let up1 = -1
@@ -41,28 +39,22 @@ let t1 = -1
 let t2 = -1
 let f1 = -1
 let f2 = -1
-let rs1 = -1
-let rs2 = -1
 meas tran up1 find v(vo1) when v(full1)=$&half rise=1
 meas tran dn1 find v(vo1) when v(full1)=$&half fall=1
 meas tran up2 find v(vo2) when v(full2)=$&half rise=1
 meas tran dn2 find v(vo2) when v(full2)=$&half fall=1
-meas tran rs1 find v(vo1) when v(res1)=$&half rise=1
-meas tran rs2 find v(vo2) when v(res2)=$&half rise=1
 meas tran t1 when v(vo1)=1.205 rise=2
 meas tran f1 when v(full1)=$&half rise=2
 meas tran t2 when v(vo2)=2.510 rise=2
 meas tran f2 when v(full2)=$&half rise=2
 meas tran idle avg i(vdda) from=0.1u to=0.2u
-if up1 < 0 or up2 < 0 or dn1 < 0 or dn2 < 0 or rs1 < 0 or rs2 < 0 or t1 < 0 or t2 < 0 or f1 < t1 or f2 < t2
+if up1 < 0 or up2 < 0 or dn1 < 0 or dn2 < 0 or t1 < 0 or t2 < 0 or f1 < t1 or f2 < t2
   echo "error: a comparator event was not found"
 else
   let e1 = (up1 - 1.205) * 1e3
   let e2 = (up2 - 2.510) * 1e3
   let h1 = (up1 - dn1) * 1e3
   let h2 = (up2 - dn2) * 1e3
-  let r1 = (rs1 - 1.232) * 1e3
-  let r2 = (rs2 - 2.567) * 1e3
   let d1 = (f1 - t1) * 1e9
   let d2 = (f2 - t2) * 1e9
   let dmax = d1
@@ -77,8 +69,6 @@ else
   echo "vo2_delay_ns = $&d2"
   echo "vo1_hysteresis_mv = $&h1"
   echo "vo2_hysteresis_mv = $&h2"
-  echo "vo1_reserve_mv = $&r1"
-  echo "vo2_reserve_mv = $&r2"
   echo "supply_ua = $&supply"
 end
 .endc

@@ -7,19 +7,20 @@ when both outputs have enough charge. The law below is the one built in the firs
 
 Rules
 -----
-1. A full output ends its diode's conduction early. The diode turns off at once if its current is below the
-   stop level (a ladder tap at 90 mA of switch current), otherwise when the current falls to it. A minimum
-   on time of 4 ns keeps a stale off decision from ending a conduction as it starts.
-2. At a clock edge, freewheel is entered when both outputs are above their reserve levels, or in fast-stop
-   mode when both are full. The edges lie near zeros of the tank voltage, so S0X closes with C2 nearly empty.
+1. A full output ends its diode's conduction at once (fast stop), and S0X closes after the dead time, so the
+   coil keeps its current and C2 is discharged. A minimum on time of 4 ns keeps a stale off decision from
+   ending a conduction as it starts.
+2. At a clock edge, freewheel is entered when both outputs are full. The edges lie near zeros of the tank
+   voltage.
 3. Freewheel is left at the edge that starts the half of an output below its lower threshold (falling edge
    for VO1, rising edge for VO2).
-4. Fast-stop mode is set when a freewheel interval lasts four cycles and cleared after two intervals shorter
-   than two cycles. In this mode a full output turns its diode off at once and S0X closes after the dead
-   time. The selector resets into fast-stop mode and freewheel, so no pulse after reset starts from a running
-   tank.
-5. The guard closes S0X when AC passes a rail by 0.4 V while that diode is disabled. It is a fault path and
-   every whole-circuit run prints its event count.
+4. The selector resets into freewheel, so no pulse after reset starts from a running tank.
+5. The guard closes S0X when AC passes a rail by 0.4 V. It is a fault path, armed after reset, and every
+   whole-circuit run prints its event count.
+
+The plan's lighter law (stops at a 90 mA tap, freewheel only above a reserve level, fast-stop mode only at
+light load) was studied first and gave the better PCE but the worse regulation at 1 kohm, so the first circuit
+holds fast-stop mode at all loads. The stop tap and the reserve level are built but unused in this law.
 
 Thresholds
 ----------

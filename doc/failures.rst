@@ -28,3 +28,28 @@ Outputs reach VO1 1.33 V and VO2 2.71 V at k = 0.03 and 1.48 V and 2.98 V at k =
 stop discharges C2, so PCE falls to 30 to 46 %, and the restart after a freewheel still takes VO1 to 1.116 V
 at k = 0.03 (``python3 model/study.py --set always_fast=1 --set fast_clear_cycles=0``, model). No law of this
 family meets regulation and PCE together; the control law document gives the numbers.
+
+Start diodes too resistive
+--------------------------
+The kit's dpantenna diodes chosen as the start diodes across SCM carry 48 ohm of series resistance at
+60 x 60 um (the model's rs scales with area), so they could not return 100 mA of tank current, and their sharp
+knee stopped the whole-circuit transient at reltol 1e-3. Fix: two diode-connected sg13_hv NMOS of 400 um in
+anti-parallel, whose channel conducts from about 0.6 V.
+
+Isolated-well diodes stall the transient
+----------------------------------------
+The isolbox model under S0X and SCM (a 100 nA high-injection knee and a breakdown with nbv = 0.1) stopped the
+whole-circuit transient with "timestep too small" each time the switched body moved (hand runs of
+regulation_weak, 0.3 us, reltol 1e-3 and a 2 ns maximum step). Fix, for simulation only: the isolbox instances
+are left out of the power_stage schematic and a note beside S0X says so. The body nodes keep their switches
+and bleeds.
+
+Whole-circuit run over ten minutes
+----------------------------------
+A 100-cycle whole-circuit run does not fit in ten minutes on one thread, which the plan counts as its own
+failure. Device evaluation of the kit's PSP and r3_cmc models costs about 11 ms an iteration for the 530 MOS
+and 70 resistors of the macro, and each switching event of the power stage takes 60 to 250 time points. A
+0.3 us window took 96 s at reltol 1e-4 and 40 s at reltol 1e-3 with trtol 20 (hand runs of regulation_weak at
+tt, schematic). Fixes taken: the selector was cut from 34 to 14 cells with the fast-stop law, the
+whole-circuit decks run at reltol 1e-3 and trtol 20, and the sign-off allows them 90 minutes. The remaining
+run time is recorded with each CI run.

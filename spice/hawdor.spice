@@ -16,9 +16,9 @@ xfw fw_h ovp trn trp rstn_h gn gp gf VDRV VSS fdrvb fon fw_driver
 * bias, references and sensing
 xbias VDDA VSS VO1 vbn vbp rstn_h ovp bias_por
 xladder VDDA VSS VREF vbn vbp vlp vln ladder_bias
-xcomp1 VO1 VREF VDDA VSS vbn vbp full1 res1 out_comp
+xcomp1 VO1 VREF VDDA VSS vbn vbp full1 out_comp
 xdivider VO2 VSS div2 vo2_divider
-xcomp2 div2 VREF VDDA VSS vbn vbp full2 res2 out_comp
+xcomp2 div2 VREF VDDA VSS vbn vbp full2 out_comp
 xguard AC VO2 VSS VDDA vbn vbp trn trp guard
 
 * level shifters into and out of the selector
@@ -34,8 +34,6 @@ xup_fast fast fast_h VDDL VDDA VSS shift_up
 * estimated wire loads: 20 fF a signal route, 50 fF a bias line, 2 pF for each gate-drive strap
 cw1 full1 VSS 20f
 cw2 full2 VSS 20f
-cw3 res1 VSS 20f
-cw4 res2 VSS 20f
 cw5 trn VSS 20f
 cw6 trp VSS 20f
 cw7 rstn_h VSS 20f
