@@ -109,9 +109,6 @@ ipreset_rx rx1 ac pwl(0 {-i2:.6e} 5p 0)
 {flip_flop_ic(start, vo1)}
 .nodeset v(xdut.xpower.bf)={vo1:.3f} v(xdut.xpower.bs)={vo1:.3f}
 
-* a looser tolerance than the block benches, because 100 cycles at reltol 1e-4 take over an hour on one
-* thread; reltol 1e-3 stopped with "timestep too small" at the first stop
-.option reltol=3e-4
 .tran 1n {t_end:.6e}
 .control
 set filetype=binary
