@@ -25,22 +25,23 @@ S1 to S4. Runs named "pending" are not built yet and stand in ``signoff/pending`
      - At k = 0.05 and 1 kohm, stops at high current let the tank swing past the rail, and the guard dumps C2
        in every cycle (PCE 28 to 52 %).
      - blocking
-     - Current-limited stops, freewheel entered only with reserve near a zero of the tank voltage, C2 dumps only
-       in fast-stop mode, guard counted as a fault path.
-     - pce row, guard_events of the pce bench
+     - The plan's fix (current-limited stops, freewheel only above reserve, C2 dumps only at light load) was
+       studied and did not regulate at 1 kohm; the first circuit holds fast-stop mode instead, which regulates
+       better and dumps C2 at each stop, so this case is traded for regulation and stays open on PCE.
+     - pce row (pending), guard_events of the pce bench
    * - R3
      - A freewheel outage at k = 0.03 costs 1.1 cycles of restart plus the wait for an edge, so VO1 falls to
        1.11 to 1.13 V.
      - blocking
-     - Freewheel only with both outputs above reserve, release at the edge that starts the needy output's
-       half.
-     - regulation_weak, regulation_weak_typical
+     - Release at the edge that starts the needy output's half, and a fast stop with the coil held in freewheel
+       so that a restart starts with its current. The study still gives VO1 1.116 V at k = 0.03.
+     - regulation_weak, regulation_weak_typical (pending)
    * - R4
      - Leaving freewheel at the wrong edge at k = 0.08 lets the tank enter MN's clamp at 214 mA, so VO1 reaches
        1.29 V.
      - blocking
      - Release at the needy half's edge, fast-stop mode, link currents from a time-domain model.
-     - regulation_strong, regulation_strong_typical
+     - regulation_strong, regulation_strong_typical (pending)
    * - R5
      - Sixteen 4 mV steps reach 28 mV on one side, and a beta-multiplier ladder current drifts 15 % over
        temperature.
@@ -92,7 +93,8 @@ S1 to S4. Runs named "pending" are not built yet and stand in ``signoff/pending`
        row passes.
      - blocking
      - The pce bench prints error_pct and the project's row pce_regulation holds it to 5 %. The behavioural
-       study confirmed the case (see the control law document).
+       study confirmed the case for the plan's law (VO1 1.10 to 1.48 V); the fast-stop law gives 1.135 to
+       1.241 V in the model.
      - pce_regulation (pending)
    * - S3
      - A stop tap that is a fixed fraction of VREF gives a stop current that follows the switch's on
@@ -104,5 +106,6 @@ S1 to S4. Runs named "pending" are not built yet and stand in ``signoff/pending`
    * - S4
      - Output comparator offset is neither trimmed nor tested, and the VO2 divider doubles it.
      - serious
-     - Large input pairs, and a fixed-seed mismatch bench of both FULL levels with the divider, held to 3 mV.
-     - out_comp_threshold bench, rows full_level_vo1 and full_level_vo2
+     - A 120 um input pair halved the spread (sigma 1.6 mV at VO1, 4 mV at VO2 with the divider) but does not
+       yet hold 3 mV on 20 samples; no trim is built.
+     - out_comp_threshold bench, rows full_level_vo1 and full_level_vo2 (pending)
