@@ -67,7 +67,7 @@ C {lab_pin.sym} 800 230 0 0 {name=l68 lab=VO1}
 C {sg13g2_pr/rhigh.sym} 1500 200 0 0 {name=RBS w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 170 0 0 {name=l69 lab=BS}
 C {lab_pin.sym} 1500 230 0 0 {name=l70 lab=VO1}
-T {final stages on vdrv, about 1/8 of the switch} -120 200 0 0 0.2 0.2 {}
+T {final stages on vdrv, about 1/8 of the switch; the s0x pull-up is weak on purpose, so that a fast stop discharges c2 over a few ns instead of in a 3 A spike} -120 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MNP l=0.45u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l43 lab=VDRV}
 C {lab_pin.sym} -20 300 0 0 {name=l44 lab=NDRVB}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 420 390 0 0 {name=l55 lab=GP}
 C {lab_pin.sym} 380 420 0 0 {name=l56 lab=PDRV}
 C {lab_pin.sym} 420 450 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 420 420 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=MFP l=0.45u w=1200u ng=120 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=MFP l=0.45u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l59 lab=VDRV}
 C {lab_pin.sym} 780 300 0 0 {name=l60 lab=FDRVB}
 C {lab_pin.sym} 820 330 0 0 {name=l61 lab=GF}
