@@ -61,4 +61,5 @@ startup: build/startup/run.sp
 
 typical-%: build/%/run.sp
 	cd build/$* && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
-	  status=$$?; grep -E ' = ' run.log | grep -v '^ *$$'; exit $$status
+	  status=$$?; grep -E '^[a-z_0-9]+ = ' run.log; exit $$status
+	$(PYTHON) tools/bench_post.py --deck build/$*/run.sp --raw build/$*/run.raw $(if $(filter pce,$*),--pce)

@@ -26,7 +26,32 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
 
 ## Results
 
-RESULTS_TABLE
+Figures are schematic unless marked model. Block figures come from `signoff sim signoff/hawdor.toml BENCH
+--corner CORNER` on this tree; the whole-circuit figures come from `make typical-BENCH`, a hand run at tt of the
+same decks. CI runs every bench at every corner but stops each whole-circuit run at 20 minutes, which is shorter
+than a run, so those rows stand in `signoff/pending`. Nothing is extracted yet.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Source |
+|---|---|---|---|---|---|---|
+| regulation_weak (error %) | 5 | WEAK_TT | not run | not run | not run | make typical-regulation_weak |
+| regulation_strong (error %) | 5 | STRONG_TT | not run | not run | not run | make typical-regulation_strong |
+| stress_weak / stress_strong (V) | 3.3 | STRESS_TT | not run | not run | not run | same runs |
+| pce (%) | 70 | PCE_TT | not run | not run | not run | make typical-pce |
+| controller_current (uA) | 180 | CTRL_TT | | | | make typical-pce |
+| delay_n / delay_p (ns) | 8 at slow_cold | DELAY_TT | DELAY_SC | | | ad_delay |
+| trim_error / trim_range (mV) | 6 / 30 | TRIM | | | | trim, 20 samples at tt |
+| bias_startup (us) | 5 | 0 | 0 | 0 | 0 | bias_startup |
+| ladder_loop_stability (deg) | 45 | 79.4 | 98.1 | 75.7 | 65.4 | ladder_loop |
+| guard_delay (ns) | 3 at slow_cold | 2.06 | 2.78 | 2.59 | 1.25 | guard_delay |
+| shift_up_delay / shift_down_delay (ns) | 3 | 1.12 / 0.85 | 1.45 / 1.09 | 1.51 / 1.11 | 0.93 / 0.73 | shift_delay |
+| full_delay (ns) | 3 | 5.69 (worst of 20 samples) | | | | out_comp_threshold |
+| full_level_vo1 (mV) | +-3 | -2.2 to 3.7 (20 samples) | | | | out_comp_threshold |
+| full_level_vo2 (mV at VO2) | +-6 | -3.8 to 13.9 (20 samples) | | | | out_comp_threshold |
+| settle, model_agreement | 50 us, 3 points | not built | | | | |
+| logic rows | | not built | | | | |
+
+The behavioural study of the control law (model) is in `doc/control.rst`: with the built law and the block
+delays aimed for, it gives 6.6 % at k = 0.03, 6.5 % and 29 % PCE at k = 0.05, and 5.8 % at k = 0.08.
 
 ## Use
 
