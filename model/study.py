@@ -66,6 +66,7 @@ class Law:
     t_release: float = 0.0
     no_latch: int = 0
     stop_at_once: int = 0
+    edge_freewheel: int = 0
     # delays (s)
     t_full: float = 2e-9
     t_reserve: float = 5e-9
@@ -345,7 +346,8 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
         if guard and not guard_was:
             result.guard_events += 1
         guard_was = guard
-        fw_req = fw_out.update(t, fw_q or stop_all or holding) or guard
+        dump = stop_all and not law.edge_freewheel
+        fw_req = fw_out.update(t, fw_q or dump or holding) or guard
 
         # active diodes
         n_on_now = cmp_n_on.update(t, ac < law.n_on)
