@@ -35,8 +35,10 @@ vfast fasts 0 0
 rfast fasts fast 1k
 
 * the tank: a 6.78 MHz sine about VO1 behind 10 ohm, clamped by MN and MP, so AC
-* swings about 1.3 V each way; the positive half comes first
-vin acs 0 dc {vdd_logic} sin({vdd_logic} 1.4 6.78meg 0 0 0)
+* swings about 1.3 V each way; the positive half comes first, and the gate drops
+* whole halves (it switches at zero crossings of the sine)
+vgate gate 0 pwl(0 1 1 1)
+bin acs 0 v = v(vo1) + 1.4 * sin(2 * 3.14159265 * 6.78e6 * time) * v(gate)
 rac acs ac 10
 
 * both chains on the one AC node, codes at 7
@@ -53,7 +55,6 @@ xs ac vo1 vo1 vo2 0 vdrv drvb drv vdrv gn gp gf power_stage
 set num_threads=1
 * a 1 Tohm shunt on every node, so the cold corner's operating points converge
 option rshunt=1e12
-let half = 0.5 / 6.78e6
 
 * swinging: p conducts in the first half, n in the second, p again in the third;
 * the n event follows a full positive swing and the second p event a full negative one
@@ -71,12 +72,11 @@ set sn_on = "$&sn_on_v"
 set sn_off = "$&sn_off_v"
 set sp_on = "$&sp_on_v"
 set sp_off = "$&sp_off_v"
-let level = v(vo1)[0]
-set level = "$&level"
 
-* quiet for n: AC held at VO1 through the positive half, then the same negative half
-let start = half
-alter @vin[sin] = [ $level 1.4 6.78e6 $&start 0 180 ]
+* quiet for n: the positive half left out, so n sees the same negative half after AC
+* has rested at VO1
+* half a period is 73.75 ns
+alter @vgate[pwl] = [ 0 0 73.25n 0 74.25n 1 ]
 tran 0.05n 150n 0 1n
 meas tran qn_on_t when v(xn.cmp)=v(mid) rise=1
 meas tran qn_off_t when v(xn.cmp)=v(mid) fall=1
@@ -85,13 +85,13 @@ meas tran qn_off_v find v(ac) at=qn_off_t
 set qn_on = "$&qn_on_v"
 set qn_off = "$&qn_off_v"
 
-* quiet for p: AC held at VO1 through two halves, then the same positive half
-let start = 2 * half
-alter @vin[sin] = [ $level 1.4 6.78e6 $&start 0 0 ]
+* quiet for p: the negative half left out, so p conducts in the first half as before
+* and sees the same second positive half after AC has rested at VO1
+alter @vgate[pwl] = [ 0 1 73.25n 1 74.25n 0 147n 0 148n 1 ]
 tran 0.05n 230n 0 1n
 let p_ac = v(ac) - v(vo2)
-meas tran qp_on_t when v(xp.cmp)=v(mid) rise=1
-meas tran qp_off_t when v(xp.cmp)=v(mid) fall=1
+meas tran qp_on_t when v(xp.cmp)=v(mid) rise=2
+meas tran qp_off_t when v(xp.cmp)=v(mid) fall=2
 meas tran qp_on_v find p_ac at=qp_on_t
 meas tran qp_off_v find p_ac at=qp_off_t
 set qp_on = "$&qp_on_v"

@@ -53,3 +53,11 @@ and 70 resistors of the macro, and each switching event of the power stage takes
 tt, schematic). Fixes taken: the selector was cut from 34 to 14 cells with the fast-stop law, the
 whole-circuit decks run at reltol 1e-3 and trtol 20, and the sign-off allows them 90 minutes. The remaining
 run time is recorded with each CI run.
+
+Cold start stalls below the reset release
+-----------------------------------------
+From empty outputs at k = 0.05 and 1 kohm, VO2 peaked at 0.95 V after 3.7 us and sat at 0.90 V at 12 us with
+VO1 at 0.41 V, so reset was never released (hand run of benches/startup.sp for 12 us at tt, commit 40f85d6,
+schematic). This is the stall the plan review predicted for a tank that SCM cannot return: before VDRV rises
+SCM is off, and the diode-connected start devices need about 0.6 V each way, which detunes the tank. Not fixed
+yet; the two-stage pump from AC onto SCM's gate is the next attempt.
