@@ -61,3 +61,27 @@ VO1 at 0.41 V, so reset was never released (hand run of benches/startup.sp for 1
 schematic). This is the stall the plan review predicted for a tank that SCM cannot return: before VDRV rises
 SCM is off, and the diode-connected start devices need about 0.6 V each way, which detunes the tank. Not fixed
 yet; the two-stage pump from AC onto SCM's gate is the next attempt.
+
+Active-diode chains over 8 ns
+-----------------------------
+The first chains took 7.0 to 9.5 ns to turn off at slow_cold (ad_delay, schematic), because a current limiter
+on the diode's source let the input node fall about 1 V during conduction and recover slowly. Fix: the limiter
+moved between the cascode and the diode, the mirror went to 0.45 um with a 4x output, and the diode node now
+stays put. The delays are 4.3 to 6.8 ns over the four corners (ad_delay at each corner, schematic).
+
+Output comparator slow and offset
+---------------------------------
+FULL rises 4.4 to 5.7 ns after the input crosses its level, against the 2 ns that the stop path needs, and the
+20-sample spread is -2.2 to +3.7 mV at VO1 and -3.8 to +13.9 mV at VO2 (out_comp_threshold, tt, 20 samples,
+schematic). A 120 um input pair halved the spread of the first cut but slowed the edge; the second-stage
+output must slew about 0.65 V on a few microamps. Not fixed: a regenerative decision stage is the next attempt,
+and the VO2 divider needs larger resistors to match.
+
+Whole-circuit runs stop with "timestep too small"
+-------------------------------------------------
+Hand runs of the whole-circuit decks at tt stopped before 100 cycles: at 1.07 us (weak), 1.86 us (pce) and
+3.54 us (strong) with commit 8d55ef6, all at a fast stop, where S0X closed on a tank 1.45 V past VO1 and pulled
+about 3 A out of C2. Fix: the S0X pull-up was cut from 1200 to 150 um, so the gate rises over a few ns and the
+discharge is spread; the same weak case then ran past the point of failure. With that change the strong case
+still stopped at 2.06 us (commit 40f85d6, reltol 1e-4), just after S0X had closed and the coil current crossed
+zero. Not fixed.
