@@ -80,7 +80,7 @@ and the VO2 divider needs larger resistors to match.
 Whole-circuit runs stop with "timestep too small"
 -------------------------------------------------
 Hand runs of the whole-circuit decks at tt stopped before 100 cycles: at 1.07 us (weak), 1.86 us (pce) and
-3.54 us (strong) with commit 8d55ef6, all at a fast stop, where S0X closed on a tank 1.45 V past VO1 and pulled
+3.54 us (strong) with commit 642f48f, all at a fast stop, where S0X closed on a tank 1.45 V past VO1 and pulled
 about 3 A out of C2. Fix: the S0X pull-up was cut from 1200 to 150 um, so the gate rises over a few ns and the
 discharge is spread; the same weak case then ran past the point of failure. With that change the strong case
 still stopped at 2.06 us (commit 40f85d6, reltol 1e-4), just after S0X had closed and the coil current crossed
