@@ -111,3 +111,11 @@ def test_main_prints_figure(tmp_path, capsys):
     assert stress.main(["--deck", os.path.join(CASES, "stress_top.sp"), "--raw", str(raw)]) == 0
     assert "stress_v = 2.3000" in capsys.readouterr().out
     assert stress.main(["--deck", os.path.join(CASES, "stress_top.sp"), "--raw", str(tmp_path / "x.raw")]) == 1
+
+
+def test_saved_names_in_v_form():
+    time = np.linspace(0, 1e-6, 5)
+    vectors = {"time": time, "v(out)": np.full(5, 1.0), "v(xdut.mid)": np.full(5, 0.5), "v(vdd)": np.full(5, 2.5),
+               "v(xdut.g)": np.full(5, 0.2)}
+    found = list(netlist.devices(os.path.join(CASES, "stress_top.sp"), stress.HV_MODELS))
+    assert stress.worst_stress(vectors, found) == (pytest.approx(2.3), "xdut.xc.xm2")

@@ -13,8 +13,9 @@ class MeasureError(Exception):
 def _window(time, t_from, t_to):
     if t_to <= t_from:
         raise MeasureError("empty window")
-    if time[0] > t_from + 1e-12 or time[-1] < t_to - 1e-12:
+    if time[0] > t_from + 1e-10 or time[-1] < t_to - 1e-10:
         raise MeasureError(f"run covers {time[0]:.3e} to {time[-1]:.3e} s, window is {t_from:.3e} to {t_to:.3e} s")
+    t_to = min(t_to, time[-1])
     grid = np.union1d(time[(time > t_from) & (time < t_to)], [t_from, t_to])
     return grid
 

@@ -17,8 +17,9 @@ HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 def node_voltage(vectors, net, length):
     if net in ("0", "gnd"):
         return np.zeros(length)
-    if net in vectors:
-        return vectors[net]
+    for name in (net, f"v({net})"):
+        if name in vectors:
+            return vectors[name]
     raise rawfile.RawError(f"node {net} was not saved")
 
 
