@@ -85,3 +85,14 @@ about 3 A out of C2. Fix: the S0X pull-up was cut from 1200 to 150 um, so the ga
 discharge is spread; the same weak case then ran past the point of failure. With that change the strong case
 still stopped at 2.06 us (commit 40f85d6, reltol 1e-4), just after S0X had closed and the coil current crossed
 zero. Not fixed.
+
+Regulation at tt misses 5 % (transistor attempt on regulation_weak_typical and regulation_strong_typical)
+-----------------------------------------------------------------------------------------------------------
+Hand runs of the whole-circuit decks at tt (commit 40f85d6, schematic) gave 10.40 % at k = 0.03 up to 81
+cycles (VO1 1.075 to 1.255 V, VO2 2.325 to 2.589 V), 8.45 % at k = 0.08 up to 2.06 us and 8.5 % at k = 0.05
+over 100 cycles. Three causes show in the waveforms. The first active diodes turned on about 7 ns after AC
+crossed the rail, so the tank overshot to -0.3 V and C2 emptied into VO1 at the clamp entry (VO1 rose 80 mV in
+4 ns at k = 0.08). FULL then took about 5 ns, so the stop came 60 to 100 mV late. At k = 0.03 a freewheel
+episode still costs a cycle of restart, which took VO1 to 1.075 V at 1.4 us. The active diodes have since been
+made faster (4.3 to 6.8 ns); the output comparator and the restart are open, and the runs have not been
+repeated with the faster chains.

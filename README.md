@@ -28,16 +28,16 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
 
 Figures are schematic unless marked model. Block figures come from `signoff sim signoff/hawdor.toml BENCH
 --corner CORNER` on this tree; the whole-circuit figures come from `make typical-BENCH`, a hand run at tt of the
-same decks. CI runs every bench at every corner but stops each whole-circuit run at 20 minutes, which is shorter
+same decks at commit 40f85d6, which still had the first active-diode chains (7 to 9.5 ns). CI runs every bench at every corner but stops each whole-circuit run at 20 minutes, which is shorter
 than a run, so those rows stand in `signoff/pending`. Nothing is extracted yet.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Source |
 |---|---|---|---|---|---|---|
-| regulation_weak (error %) | 5 | WEAK_TT | not run | not run | not run | make typical-regulation_weak |
-| regulation_strong (error %) | 5 | STRONG_TT | not run | not run | not run | make typical-regulation_strong |
-| stress_weak / stress_strong (V) | 3.3 | STRESS_TT | not run | not run | not run | same runs |
-| pce (%) | 70 | PCE_TT | not run | not run | not run | make typical-pce |
-| controller_current (uA) | 180 | CTRL_TT | | | | make typical-pce |
+| regulation_weak (error %) | 5 | 10.40 up to 11.91 us (81 cycles), where the run stopped with "timestep too small" | not run | not run | not run | make typical-regulation_weak |
+| regulation_strong (error %) | 5 | 8.45 up to 2.06 us, where the run stopped with "timestep too small" | not run | not run | not run | make typical-regulation_strong |
+| stress_weak / stress_strong (V) | 3.3 | 3.33 / 3.33 over the same partial runs (3.36 in the pce run), on a logic PMOS of ad_n | not run | not run | not run | same runs |
+| pce (%) | 70 | 49.3 (error 8.5 %, guard events 0) | not run | not run | not run | make typical-pce |
+| controller_current (uA) | 180 | 71.8 | | | | make typical-pce |
 | delay_n / delay_p (ns) | 8 at slow_cold | 5.48 / 4.34 | 6.37 / 4.91 | 6.81 / 5.96 | 4.58 / 3.93 | ad_delay |
 | trim_error / trim_range (mV) | 6 / 30 | 2.1 to 5.5 / 31.6 to 34.7 (19 of 20 samples; sample 16 stops with a solver error) | | | | trim, 20 samples at tt |
 | bias_startup (us) | 5 | 0 | 0 | 0 | 0 | bias_startup |
@@ -49,6 +49,11 @@ than a run, so those rows stand in `signoff/pending`. Nothing is extracted yet.
 | full_level_vo2 (mV at VO2) | +-6 | -3.8 to 13.9 (20 samples) | | | | out_comp_threshold |
 | settle, model_agreement | 50 us, 3 points | not built | | | | |
 | logic rows | | not built | | | | |
+
+The ladder_loop bench breaks the loop at the probe resistor in front of the amplifier's input, not at its
+output as the row's wording says: breaking at the output node, which drives a Miller-loaded gate, gave a phase
+curve that was not understood. `benches/ad_swing.sp` (threshold error while AC swings like the tank) is run by
+hand and has no row yet.
 
 The behavioural study of the control law (model) is in `doc/control.rst`: with the built law and the block
 delays aimed for, it gives 6.6 % at k = 0.03, 6.5 % and 29 % PCE at k = 0.05, and 5.8 % at k = 0.08.
