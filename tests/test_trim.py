@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import trim  # noqa: E402
+import trim_bench  # noqa: E402
 
 
 def linear(untrimmed, step=trim.STEP_MV):
@@ -139,3 +140,64 @@ def test_ties_garbled_are_refused(tmp_path):
     path.write_text("* TRIM_N_ON = 9 (1001)\n")
     with pytest.raises(trim.TrimError):
         trim.read_ties(path)
+
+
+CLEAN_LOG = "n_on = -0.0401\nn_off = -0.0052\np_on = 0.0398\np_off = 0.0049\n"
+
+
+def test_bench_log_in_millivolts():
+    values = trim_bench.read_log(CLEAN_LOG, 0, "trim_01.sp")
+    assert values == pytest.approx({"n_on": -40.1, "n_off": -5.2, "p_on": 39.8, "p_off": 4.9})
+
+
+@pytest.mark.parametrize("log, returncode", [
+    (CLEAN_LOG, 1),
+    ("doAnalyses: TRAN:  Timestep too small; time = 3.43997e-08, timestep = 5e-21: trouble with node \"vlp\"\n"
+     "tran simulation(s) aborted\n" + CLEAN_LOG, 0),
+    ("n_on = -0.0401\nn_off = \np_on = 0.0398\np_off = \ntran simulation(s) aborted\n", 1),
+])
+def test_bench_solver_stop_is_a_failure(log, returncode):
+    with pytest.raises(trim_bench.SimulationFailed):
+        trim_bench.read_log(log, returncode, "trim_02.sp")
+
+
+@pytest.mark.parametrize("log", [
+    "n_on = -0.0401\nn_off = \np_on = 0.0398\np_off = 0.0049\n",
+    "n_on = -0.0401\nn_off = -0.0052\np_on = 0.0398\n",
+    "n_on = -0.0401\nn_off = abc\np_on = 0.0398\np_off = 0.0049\n",
+])
+def test_bench_missing_threshold_is_outside_the_window(log):
+    with pytest.raises(trim_bench.OutsideWindow):
+        trim_bench.read_log(log, 0, "trim_02.sp")
+
+
+class ScriptedBench(trim_bench.Bench):
+    """Bench whose runs raise or return in a fixed order."""
+
+    def __init__(self, outcomes):
+        self.outcomes = list(outcomes)
+        self.windows = []
+
+    def run(self, codes, temp, vdd, window):
+        self.windows.append(window)
+        outcome = self.outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+
+def test_bench_retries_a_miss_over_the_whole_range():
+    codes = {name: trim.UNTRIMMED for name in trim.TARGETS_MV}
+    found = {"n_on": -40.0, "n_off": -5.0, "p_on": 40.0, "p_off": 5.0}
+    bench = ScriptedBench([trim_bench.OutsideWindow("n_off missing"), found])
+    assert bench.measure(codes) == found
+    assert bench.windows[1] == trim_bench.windows(codes, None)
+
+
+def test_bench_never_repeats_a_failed_simulation():
+    codes = {name: trim.UNTRIMMED for name in trim.TARGETS_MV}
+    found = {"n_on": -40.0, "n_off": -5.0, "p_on": 40.0, "p_off": 5.0}
+    bench = ScriptedBench([trim_bench.SimulationFailed("timestep too small"), found])
+    with pytest.raises(trim_bench.SimulationFailed):
+        bench.measure(codes)
+    assert len(bench.windows) == 1

@@ -29,6 +29,9 @@ PIN_SOURCES = {"n_on": "vnon", "n_off": "vnoff", "p_on": "vpon", "p_off": "vpoff
 # the rhigh reference of the ladder current, 600 kohm
 REFERENCE_LENGTH = "405.77e-6"
 
+# an analysis that stops short is a failed run, never a threshold outside the window
+STOPS = ("simulation(s) aborted", "timestep too small")
+
 DECK = """trim bench: both active-diode chains, thresholds from dc sweeps
 .include {header}
 .include {netlist}
@@ -169,11 +172,12 @@ class Bench:
         """Thresholds in mV for one set of codes, one temperature and one supply.
 
         The sweeps cover the expected thresholds with room for mismatch; a threshold
-        outside them is looked for again over the whole input range.
+        outside them is looked for again over the whole input range.  A run that
+        ngspice stops is not repeated.
         """
         try:
             return self.run(codes, temp, vdd, windows(codes, WINDOW_MV))
-        except trim.TrimError:
+        except OutsideWindow:
             return self.run(codes, temp, vdd, windows(codes, None))
 
     def run(self, codes, temp, vdd, window):
@@ -188,10 +192,28 @@ class Bench:
         log = result.stdout + result.stderr
         with open(path[:-3] + ".log", "w") as handle:
             handle.write(log)
-        if result.returncode != 0:
-            raise trim.TrimError(f"ngspice failed on {os.path.basename(path)}")
+        return read_log(log, result.returncode, os.path.basename(path))
+
+
+class SimulationFailed(trim.TrimError):
+    pass
+
+
+class OutsideWindow(trim.TrimError):
+    pass
+
+
+def read_log(log, returncode, deck):
+    """Thresholds in mV from one ngspice log."""
+    lowered = log.lower()
+    stop = next((text for text in STOPS if text in lowered), None)
+    if returncode != 0 or stop:
+        raise SimulationFailed(f"ngspice failed on {deck}" + (f": {stop}" if stop else ""))
+    try:
         volts = trim.parse_figures(log, list(PIN_SOURCES))
-        return {name: value * 1e3 for name, value in volts.items()}
+    except trim.TrimError as missing:
+        raise OutsideWindow(f"{deck}: {missing}")
+    return {name: value * 1e3 for name, value in volts.items()}
 
 
 def windows(codes, margin):
