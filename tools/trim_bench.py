@@ -80,6 +80,8 @@ xp acp vo2 0 vdda vdrv vlp vln vbn vbp en blk full fast vpon3 vpon2 vpon1 vpon0 
 
 .control
 set num_threads=1
+* a 1 Tohm shunt on every node, so the cold corner's operating points converge
+option rshunt=1e12
 {alters}
 option temp={temp}
 
