@@ -1145,83 +1145,148 @@ C {lab_pin.sym} 800 1440 0 0 {name=l318 sig_type=std_logic lab=VSS}
 T {full buffer, minimum} 760 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1440 0 0 {name=MSFp0
 l=0.45u
-w=4u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 1470 0 0 {name=l319 sig_type=std_logic lab=seloff}
-C {lab_pin.sym} 1020 1440 0 0 {name=l320 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 1060 1410 0 0 {name=l321 sig_type=std_logic lab=msf_s0}
-C {lab_pin.sym} 1060 1440 0 0 {name=l322 sig_type=std_logic lab=VDRV}
-T {tap select, minimum} 1020 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 1470 0 0 {name=lt501 sig_type=std_logic lab=seloffb}
+C {lab_pin.sym} 1020 1440 0 0 {name=lt502 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 1060 1410 0 0 {name=lt503 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 1060 1440 0 0 {name=lt504 sig_type=std_logic lab=VDRV}
+T {tap select as nand and inverter, so no pmos stack node floats below ground} 1020 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1440 0 0 {name=MSFp1
 l=0.45u
-w=4u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 1470 0 0 {name=l323 sig_type=std_logic lab=msf_s0}
-C {lab_pin.sym} 1280 1440 0 0 {name=l324 sig_type=std_logic lab=FULL}
-C {lab_pin.sym} 1320 1410 0 0 {name=l325 sig_type=std_logic lab=VDRV}
-C {lab_pin.sym} 1320 1440 0 0 {name=l326 sig_type=std_logic lab=VDRV}
-T {tap select, minimum} 1280 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 1470 0 0 {name=lt505 sig_type=std_logic lab=seloffb}
+C {lab_pin.sym} 1280 1440 0 0 {name=lt506 sig_type=std_logic lab=fullb}
+C {lab_pin.sym} 1320 1410 0 0 {name=lt507 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 1320 1440 0 0 {name=lt508 sig_type=std_logic lab=VDRV}
+T {tap select nand} 1280 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1440 0 0 {name=MSFn0
 l=0.45u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 1410 0 0 {name=l327 sig_type=std_logic lab=seloff}
-C {lab_pin.sym} 1540 1440 0 0 {name=l328 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 1580 1470 0 0 {name=l329 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1580 1440 0 0 {name=l330 sig_type=std_logic lab=VSS}
-T {tap select, minimum} 1540 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 1470 0 0 {name=lt509 sig_type=std_logic lab=msf_s0}
+C {lab_pin.sym} 1540 1440 0 0 {name=lt510 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 1580 1410 0 0 {name=lt511 sig_type=std_logic lab=seloffb}
+C {lab_pin.sym} 1580 1440 0 0 {name=lt512 sig_type=std_logic lab=VSS}
+T {tap select nand} 1540 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1440 0 0 {name=MSFn1
 l=0.45u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 1410 0 0 {name=l331 sig_type=std_logic lab=seloff}
-C {lab_pin.sym} 1800 1440 0 0 {name=l332 sig_type=std_logic lab=FULL}
-C {lab_pin.sym} 1840 1470 0 0 {name=l333 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1840 1440 0 0 {name=l334 sig_type=std_logic lab=VSS}
-T {tap select, minimum} 1800 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1440 0 0 {name=MSSp0
+C {lab_pin.sym} 1840 1470 0 0 {name=lt513 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 1440 0 0 {name=lt514 sig_type=std_logic lab=fullb}
+C {lab_pin.sym} 1840 1410 0 0 {name=lt515 sig_type=std_logic lab=msf_s0}
+C {lab_pin.sym} 1840 1440 0 0 {name=lt516 sig_type=std_logic lab=VSS}
+T {tap select nand} 1800 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1440 0 0 {name=MSFip
 l=0.45u
-w=4u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 1470 0 0 {name=l335 sig_type=std_logic lab=selstop}
-C {lab_pin.sym} 2060 1440 0 0 {name=l336 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 2100 1410 0 0 {name=l337 sig_type=std_logic lab=mss_s0}
-C {lab_pin.sym} 2100 1440 0 0 {name=l338 sig_type=std_logic lab=VDRV}
-T {tap select, minimum} 2060 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 1440 0 0 {name=MSSp1
+C {lab_pin.sym} 2100 1470 0 0 {name=lt517 sig_type=std_logic lab=seloff}
+C {lab_pin.sym} 2060 1440 0 0 {name=lt518 sig_type=std_logic lab=seloffb}
+C {lab_pin.sym} 2100 1410 0 0 {name=lt519 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 2100 1440 0 0 {name=lt520 sig_type=std_logic lab=VDRV}
+T {tap select inverter} 2060 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 1440 0 0 {name=MSFin
 l=0.45u
-w=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2360 1470 0 0 {name=lt521 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 1440 0 0 {name=lt522 sig_type=std_logic lab=seloffb}
+C {lab_pin.sym} 2360 1410 0 0 {name=lt523 sig_type=std_logic lab=seloff}
+C {lab_pin.sym} 2360 1440 0 0 {name=lt524 sig_type=std_logic lab=VSS}
+T {tap select inverter} 2320 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1440 0 0 {name=MSSp0
+l=0.45u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2360 1470 0 0 {name=l339 sig_type=std_logic lab=mss_s0}
-C {lab_pin.sym} 2320 1440 0 0 {name=l340 sig_type=std_logic lab=fullb}
-C {lab_pin.sym} 2360 1410 0 0 {name=l341 sig_type=std_logic lab=VDRV}
-C {lab_pin.sym} 2360 1440 0 0 {name=l342 sig_type=std_logic lab=VDRV}
-T {tap select, minimum} 2320 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1440 0 0 {name=MSSn0
+C {lab_pin.sym} 2620 1470 0 0 {name=lt525 sig_type=std_logic lab=selstopb}
+C {lab_pin.sym} 2580 1440 0 0 {name=lt526 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 2620 1410 0 0 {name=lt527 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 2620 1440 0 0 {name=lt528 sig_type=std_logic lab=VDRV}
+T {tap select nand, minimum} 2580 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2860 1440 0 0 {name=MSSp1
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2880 1470 0 0 {name=lt529 sig_type=std_logic lab=selstopb}
+C {lab_pin.sym} 2840 1440 0 0 {name=lt530 sig_type=std_logic lab=FULL}
+C {lab_pin.sym} 2880 1410 0 0 {name=lt531 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 2880 1440 0 0 {name=lt532 sig_type=std_logic lab=VDRV}
+T {tap select nand} 2840 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 1440 0 0 {name=MSSn0
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3140 1470 0 0 {name=lt533 sig_type=std_logic lab=mss_s0}
+C {lab_pin.sym} 3100 1440 0 0 {name=lt534 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 3140 1410 0 0 {name=lt535 sig_type=std_logic lab=selstopb}
+C {lab_pin.sym} 3140 1440 0 0 {name=lt536 sig_type=std_logic lab=VSS}
+T {tap select nand} 3100 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3380 1440 0 0 {name=MSSn1
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3400 1470 0 0 {name=lt537 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 1440 0 0 {name=lt538 sig_type=std_logic lab=FULL}
+C {lab_pin.sym} 3400 1410 0 0 {name=lt539 sig_type=std_logic lab=mss_s0}
+C {lab_pin.sym} 3400 1440 0 0 {name=lt540 sig_type=std_logic lab=VSS}
+T {tap select nand} 3360 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 1440 0 0 {name=MSSip
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3660 1470 0 0 {name=lt541 sig_type=std_logic lab=selstop}
+C {lab_pin.sym} 3620 1440 0 0 {name=lt542 sig_type=std_logic lab=selstopb}
+C {lab_pin.sym} 3660 1410 0 0 {name=lt543 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 3660 1440 0 0 {name=lt544 sig_type=std_logic lab=VDRV}
+T {tap select inverter} 3620 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 1440 0 0 {name=MSSin
 l=0.45u
 w=0.5u
 ng=1
@@ -1229,24 +1294,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 1410 0 0 {name=l343 sig_type=std_logic lab=selstop}
-C {lab_pin.sym} 2580 1440 0 0 {name=l344 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 2620 1470 0 0 {name=l345 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2620 1440 0 0 {name=l346 sig_type=std_logic lab=VSS}
-T {tap select, minimum} 2580 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2860 1440 0 0 {name=MSSn1
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2880 1410 0 0 {name=l347 sig_type=std_logic lab=selstop}
-C {lab_pin.sym} 2840 1440 0 0 {name=l348 sig_type=std_logic lab=fullb}
-C {lab_pin.sym} 2880 1470 0 0 {name=l349 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2880 1440 0 0 {name=l350 sig_type=std_logic lab=VSS}
-T {tap select, minimum} 2840 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3920 1470 0 0 {name=lt545 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3880 1440 0 0 {name=lt546 sig_type=std_logic lab=selstopb}
+C {lab_pin.sym} 3920 1410 0 0 {name=lt547 sig_type=std_logic lab=selstop}
+C {lab_pin.sym} 3920 1440 0 0 {name=lt548 sig_type=std_logic lab=VSS}
+T {tap select inverter} 3880 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MD1p
 l=0.45u
 w=4u
