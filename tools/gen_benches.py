@@ -144,7 +144,8 @@ ipreset_rx rx1 ac pwl(0 {-i2:.6e} 5p 0)
 * saved: the terminals of every sg13_hv MOS for the stress figure, and the currents of the coil and supplies
 {saves}
 
-.tran 1n {t_end:.6e}
+* a 0.5 ns step ceiling keeps the solver from stepping over a switch edge and then failing on it
+.tran 1n {t_end:.6e} 0 0.5n
 .control
 set filetype=binary
 run
