@@ -65,6 +65,8 @@ class Law:
     early_release: int = 0
     t_release: float = 0.0
     no_latch: int = 0
+    half_stop: int = 0
+    single_half: int = 0
     stop_at_once: int = 0
     edge_freewheel: int = 0
     # delays (s)
@@ -277,6 +279,7 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
         i_f = vt / law.r_s0x if switches["f"] else 0.0
         return j_n, i_p, i_f
 
+    released = False
     t = 0.0
     half = 0 if start == "freewheel" else 1
     # time origin: rising clock edge (freewheel) or the tank's upward crossing near it
@@ -314,10 +317,12 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
             last_half = half_index
             rising = half_index % 2 == 0
             if fw_q:
+                released = False
                 own = (rising and not f2) or (not rising and not f1)
                 early = (rising and not f1) or (not rising and not f2)
                 if own or (law.early_release and early and not fast_q):
                     fw_q = False
+                    released = True
                     hold_until = t + law.t_release
                     if interval_cycles < law.fast_clear_cycles:
                         short_intervals += 1
@@ -333,11 +338,18 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
                         result.fast_entries += 1
             else:
                 enter = (f1 and f2 and not law.no_latch) if fast_q else (r1 and r2)
+                if law.single_half and released:
+                    # one half out of freewheel, then back, so no pulse starts from a running tank
+                    enter = True
+                released = False
                 if enter:
                     fw_q = True
                     interval_cycles = 0
 
         stop_all = fast_q and f1 and f2
+        if law.half_stop:
+            # the output that the present half charges also stops it, with S0X closed
+            stop_all = stop_all or (fast_q and (f2 if half_index % 2 == 0 else f1))
         holding = t < hold_until
         en = not fw_q and not stop_all and not holding
         g_n = guard_n.update(t, ac < -law.guard)
