@@ -6,7 +6,8 @@
 + TRIM_N_ON3 TRIM_N_ON2 TRIM_N_ON1 TRIM_N_ON0 TRIM_N_OFF3 TRIM_N_OFF2 TRIM_N_OFF1 TRIM_N_OFF0
 
 * power stage and active diodes
-xpower AC CT VO1 VO2 VSS VDRV ndrvb pdrv fdrvb gn gp gf power_stage
+xpower AC CT VO1 VO2 VSS VDRV ndrvb pdrv fdrvb gn gp gf gscm power_stage
+xpump AC rstn_h VDRV VSS gscm scm_pump
 xad_n AC VSS VDDA VDRV vlp vln vbn vbp en_n_h fon full1 fast_h
 + TRIM_N_ON3 TRIM_N_ON2 TRIM_N_ON1 TRIM_N_ON0 TRIM_N_OFF3 TRIM_N_OFF2 TRIM_N_OFF1 TRIM_N_OFF0 ndrvb on_n ad_n
 xad_p AC VO2 VSS VDDA VDRV vlp vln vbn vbp en_p_h fon full2 fast_h
@@ -56,4 +57,5 @@ cw23 div2 VSS 20f
 cw24 gn VSS 0.5p
 cw25 gp VSS 0.5p
 cw26 gf VSS 0.5p
+cw27 gscm VSS 0.5p
 .ends hawdor

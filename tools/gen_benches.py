@@ -173,7 +173,7 @@ def startup_deck(k=0.05, rl=1e3, t_end=40e-6):
 
 .tran 2n {t_end:.6e}
 .control
-save v(vo1) v(vo2) v(ac) v(xdut.rstn_h) v(xdut.ovp) v(xdut.gf)
+save v(vo1) v(vo2) v(ac) v(ct) v(xdut.rstn_h) v(xdut.ovp) v(xdut.gf) v(xdut.gscm)
 run
 meas tran release when v(xdut.rstn_h)=1.2 rise=1
 meas tran vo2_peak max v(vo2) from=0 to={t_end:.6e}
@@ -183,7 +183,7 @@ let inside = (abs(v(vo1) - 1.2) le 0.06) * (abs(v(vo2) - 2.5) le 0.125)
 meas tran settle_us when inside=0.5 cross=last
 let settle = settle_us * 1e6
 echo "settle_us = $&settle"
-write startup.raw v(vo1) v(vo2) v(xdut.rstn_h) v(xdut.ovp)
+write startup.raw v(vo1) v(vo2) v(ac) v(ct) v(xdut.rstn_h) v(xdut.ovp) v(xdut.gscm)
 .endc
 .end
 """

@@ -33,10 +33,10 @@ C {lab_pin.sym} 1020 10 0 0 {name=l17 lab=BF}
 C {lab_pin.sym} 980 40 0 0 {name=l18 lab=AC}
 C {lab_pin.sym} 1020 70 0 0 {name=l19 lab=VO1}
 C {lab_pin.sym} 1020 40 0 0 {name=l20 lab=BF}
-T {scm: c2 return, always on, 0.2 ohm} 1380 -200 0 0 0.2 0.2 {}
+T {scm: c2 return, always on, 0.2 ohm; its gate is VDRV after reset release and the scm_pump output before it} 1380 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 0 {name=MSCM l=0.45u w=20000u ng=1000 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 0 {name=l24 lab=CT}
-C {lab_pin.sym} 1480 -100 0 0 {name=l25 lab=VDRV}
+C {lab_pin.sym} 1480 -100 0 0 {name=l25 lab=GSCM}
 C {lab_pin.sym} 1520 -70 0 0 {name=l26 lab=VO1}
 C {lab_pin.sym} 1520 -100 0 0 {name=l27 lab=BS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 40 0 0 {name=MBS1 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -110,3 +110,4 @@ C {ipin.sym} -400 -160 0 0 {name=p9 lab=FDRVB}
 C {opin.sym} -300 -130 0 0 {name=p10 lab=GN}
 C {opin.sym} -300 -100 0 0 {name=p11 lab=GP}
 C {opin.sym} -300 -70 0 0 {name=p12 lab=GF}
+C {ipin.sym} -400 -130 0 0 {name=p13 lab=GSCM}
