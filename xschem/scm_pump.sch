@@ -47,8 +47,8 @@ C {lab_pin.sym} 220 170 0 0 {name=l27 lab=CLAMP}
 C {lab_pin.sym} 180 200 0 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 220 230 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l30 lab=VSS}
-T {stops the pump at reset release; 40 um leaves about 0.2 V of swing on FLY1 at full tank swing} 580 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=MOFF l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {stops the pump at reset release; it then carries the ac current of CP1, and 80 um keeps that loss near 5 uW at the largest swing} 580 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=MOFF l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l31 lab=FLY1}
 C {lab_pin.sym} 680 200 0 0 {name=l32 lab=RSTN}
 C {lab_pin.sym} 720 230 0 0 {name=l33 lab=VSS}
