@@ -29,7 +29,7 @@ class Link:
     l2: float = 300e-9
     r2: float = 2.0
     c2_total: float = 1836.8e-12
-    c_ac: float = 10e-12
+    c_ac: float = 17e-12
     c_out: float = 10e-9
     # negative coupling puts the tank voltage in phase with the source
     sign: float = -1.0
