@@ -18,10 +18,11 @@ S1 to S4. Runs named "pending" are not built yet and stand in ``signoff/pending`
      - From empty outputs at k = 0.05, SCM has no gate drive and cannot return C2, so the coil runs untuned and
        the body-diode doubler stalls near 0.9 V, below the reset release.
      - blocking
-     - Anti-parallel start devices across SCM, an over-voltage freewheel on VO2 above 2.6 V while reset is
-       held, and the guard disarmed during reset. The gate pump from AC is not built yet.
-     - ``make startup`` (transistor cold start, not in CI): its first 12 us stall at VO2 0.9 V, so the case
-       stays open (design failures); the settle row on the model (pending)
+     - Anti-parallel start devices across SCM, a two-stage pump from AC on SCM's gate until reset release
+       (``scm_pump``), an over-voltage freewheel on VO2 above 2.6 V while reset is held, and the guard
+       disarmed during reset.
+     - ``make startup`` (transistor cold start, not in CI): reset is released at 3.95 us (design failures);
+       ``benches/scm_pump.sp``; the settle row on the model (pending)
    * - R2
      - At k = 0.05 and 1 kohm, stops at high current let the tank swing past the rail, and the guard dumps C2
        in every cycle (PCE 28 to 52 %).

@@ -59,8 +59,45 @@ Cold start stalls below the reset release
 From empty outputs at k = 0.05 and 1 kohm, VO2 peaked at 0.95 V after 3.7 us and sat at 0.90 V at 12 us with
 VO1 at 0.41 V, so reset was never released (hand run of benches/startup.sp for 12 us at tt, commit 40f85d6,
 schematic). This is the stall the plan review predicted for a tank that SCM cannot return: before VDRV rises
-SCM is off, and the diode-connected start devices need about 0.6 V each way, which detunes the tank. Not fixed
-yet; the two-stage pump from AC onto SCM's gate is the next attempt.
+SCM is off, and the diode-connected start devices need about 0.6 V each way, which detunes the tank.
+
+Fix: ``scm_pump``, a two-stage charge pump from AC referred to VSS, drives SCM's gate while reset is held. At
+reset release a PMOS joins the gate to VDRV and the pump's first flying node is grounded, so the pump stops.
+The start devices are kept. During the start the gate carries about 0.4 V of ripple coupled from CT through
+SCM's own gate capacitance, and its mean reaches 0.7 V above VO1 by 3 us. VO2 passed 2.2 V at 3.73 us, VO1
+passed 1.0 V at 3.80 us and reset was released at 3.95 us, before VO2 reached the 2.6 V over-voltage level
+(``make startup``, tt, commit 6af376a, schematic). That run stopped with "timestep too small" at 8.51 us,
+during an MN conduction after the release. An earlier run of the same circuit, with C2 7 pF larger and a
+40 um stop switch, released reset at 3.93 us and completed 14 us (benches/startup.sp cut to 14 us, tt, commit
+f59face, schematic). From 4.5 us to the stop of the first run VO1 stays within 1.08 to 1.28 V and VO2 within
+2.44 to 2.72 V, and the gate follows VDRV within -46 to +78 mV.
+
+The block bench (``benches/scm_pump.sp``, tt, schematic) drives AC with a sine about VO1 into the pump with
+SCM as its load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tank amplitude (V)
+     - 0.4
+     - 0.5
+     - 0.6
+     - 0.8
+     - 1.0
+     - 2.0
+   * - Gate above VO1 after 5 us, empty outputs (V)
+     - 0.08
+     - 0.33
+     - 0.62
+     - 1.00
+     - 1.29
+     - 2.04
+
+At 1.95 V of amplitude, the largest before release, the gate stays below 2.5 V and no pump device sees more
+than 2.59 V (tools/stress.py on the bench's stress.raw; 2.56 V at ss and -20 C, 2.60 V at ff and 85 C). After
+release the gate is within 10 uV of VDRV, and the pump takes 4.8 uW from the tank at 1.95 V of amplitude and
+0.04 uA from VDRV. The pump's first capacitor then sits between AC and VSS, so the AC node of the macro reads
+16.9 pF instead of 9.0 pF, and the benches take 17 pF off C2.
 
 Active-diode chains over 8 ns
 -----------------------------

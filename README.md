@@ -13,12 +13,14 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
                  +-- MN ------ VSS                       RL2           VO1 ---- C_O1 ---- VSS
                  +-- S0X ----- VO1 --- coil B                           |
    C2 --- CT --- SCM (start diodes across) --- VO1                      RL1
+                  gate: scm_pump from AC in reset, VDRV after
 
    ad_n, ad_p      common-gate active-diode comparators, trimmed on and off ladders, pre-drivers
    ladder_bias     VREF across rhigh through an OTA loop, ladder current
    out_comp x2     FULL and RES levels of VO1, and of VO2 through vo2_divider
    guard           AC past a rail by 0.4 V
    bias_por        beta multiplier, power-on reset, over-voltage freewheel
+   scm_pump        two-stage pump from AC onto the SCM gate until reset release
    shift_up/down   1.2 V <-> 2.5 V
    selector        freewheel, enables and fast-stop mode from CLK
    fw_driver       S0X drive with break-before-make interlock
@@ -52,8 +54,8 @@ than a run, so those rows stand in `signoff/pending`. Nothing is extracted yet.
 
 The ladder_loop bench breaks the loop at the probe resistor in front of the amplifier's input, not at its
 output as the row's wording says: breaking at the output node, which drives a Miller-loaded gate, gave a phase
-curve that was not understood. `benches/ad_swing.sp` (threshold error while AC swings like the tank) is run by
-hand and has no row yet.
+curve that was not understood. `benches/ad_swing.sp` (threshold error while AC swings like the tank) and
+`benches/scm_pump.sp` (SCM gate against tank amplitude) are run by hand and have no row yet.
 
 The behavioural study of the control law (model) is in `doc/control.rst`: with the built law and the block
 delays aimed for, it gives 6.6 % at k = 0.03, 6.5 % and 29 % PCE at k = 0.05, and 5.8 % at k = 0.08.
