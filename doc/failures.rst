@@ -67,10 +67,10 @@ The start devices are kept. During the start the gate carries about 0.4 V of rip
 SCM's own gate capacitance, and its mean reaches 0.7 V above VO1 by 3 us. VO2 passed 2.2 V at 3.73 us, VO1
 passed 1.0 V at 3.80 us and reset was released at 3.95 us, before VO2 reached the 2.6 V over-voltage level
 (``make startup``, tt, commit 6af376a, schematic). That run stopped with "timestep too small" at 8.51 us,
-during an MN conduction after the release. An earlier run of the same circuit, with C2 7 pF larger and a
-40 um stop switch, released reset at 3.93 us and completed 14 us (benches/startup.sp cut to 14 us, tt, commit
-f59face, schematic). From 4.5 us to the stop of the first run VO1 stays within 1.08 to 1.28 V and VO2 within
-2.44 to 2.72 V, and the gate follows VDRV within -46 to +78 mV.
+during an MN conduction after the release. The same deck with a 0.5 ns maximum step ran to 29.4 us, where it
+stopped the same way, and crossed both levels and released reset within 4 ns of the times above. Reset stayed released, and from
+4.5 us on VO1 stayed within 1.10 to 1.28 V and VO2 within 2.44 to 2.72 V, with the gate within -49 to +78 mV of
+VDRV.
 
 The block bench (``benches/scm_pump.sp``, tt, schematic) drives AC with a sine about VO1 into the pump with
 SCM as its load:
@@ -94,7 +94,8 @@ SCM as its load:
      - 2.04
 
 At 1.95 V of amplitude, the largest before release, the gate stays below 2.5 V and no pump device sees more
-than 2.59 V (tools/stress.py on the bench's stress.raw; 2.56 V at ss and -20 C, 2.60 V at ff and 85 C). After
+than 2.59 V (tools/stress.py on the bench's stress.raw; 2.56 V with the ss models at -20 C and 2.60 V with the ff
+models at 85 C). After
 release the gate is within 10 uV of VDRV, and the pump takes 4.8 uW from the tank at 1.95 V of amplitude and
 0.04 uA from VDRV. The pump's first capacitor then sits between AC and VSS, so the AC node of the macro reads
 16.9 pF instead of 9.0 pF, and the benches take 17 pF off C2.
