@@ -172,7 +172,7 @@ def startup_deck(k=0.05, rl=1e3, t_end=40e-6):
 
 {link_netlist(link, k, rl, 0.0, 0.0, clock)}.ic v(vo1)=0 v(vo2)=0 v(ac)=0 v(ct)=0
 
-.tran 2n {t_end:.6e}
+.tran 2n {t_end:.6e} 0 0.5n
 .control
 save v(vo1) v(vo2) v(ac) v(ct) v(xdut.rstn_h) v(xdut.ovp) v(xdut.gf) v(xdut.gscm)
 run
