@@ -134,3 +134,13 @@ crossed the rail, so the tank overshot to -0.3 V and C2 emptied into VO1 at the 
 episode still costs a cycle of restart, which took VO1 to 1.075 V at 1.4 us. The active diodes have since been
 made faster (4.3 to 6.8 ns); the output comparator and the restart are open, and the runs have not been
 repeated with the faster chains.
+
+Trim threshold decks stop with "timestep too small"
+---------------------------------------------------
+Two of 20 trim samples at tt (16 at 34.4 ns, 19 at 462 ns) stopped in the threshold transient, just after the
+solver had taken a 2 ns step across the input edge or a comparator output edge (trim bench, tt, 20 samples,
+schematic). The bench had rerun a stopped deck over the whole search range and counted the rerun, which hid
+sample 19; a stopped run now fails the sample. Small changes (a capacitor on vlp, gmin, trap, rshunt) only
+moved the stops to other samples. Fix: a 0.5 ns step ceiling in the threshold transient, in place of 4 ns.
+All 20 samples then finished, with trimmed errors of 2.14 to 5.63 mV and ranges of 30.98 to 34.59 mV
+(``signoff sim signoff/hawdor.toml trim --corner tt --samples 20``, commit of this entry, schematic).

@@ -112,7 +112,7 @@ set p_trip = "$&p_trip"
 * it had at the dc trip, which x follows closely while the switch state lags the ramp
 alter ven dc={vdd}
 option reltol=1e-4
-tran 2n {ramp_end}n 0 4n
+tran 2n {ramp_end}n 0 0.5n
 let p_ac = v(vo2) - v(acp)
 meas tran n_off_t when v(xn.x)=$n_trip rise=1 td=330n
 meas tran p_off_t when v(xp.x)=$p_trip fall=1 td=330n

@@ -41,7 +41,7 @@ than a run, so those rows stand in `signoff/pending`. Nothing is extracted yet.
 | pce (%) | 70 | 49.3 (error 8.5 %, guard events 0) | not run | not run | not run | make typical-pce |
 | controller_current (uA) | 180 | 71.8 | | | | make typical-pce |
 | delay_n / delay_p (ns) | 8 at slow_cold | 5.48 / 4.34 | 6.37 / 4.91 | 6.81 / 5.96 | 4.58 / 3.93 | ad_delay |
-| trim_error / trim_range (mV) | 6 / 30 | 2.1 to 5.5 / 31.6 to 34.7 (18 of 20 samples; samples 16 and 19 stop with a solver error) | | | | trim, 20 samples at tt |
+| trim_error / trim_range (mV) | 6 / 30 | 2.14 to 5.63 / 30.98 to 34.59 (20 samples; untrimmed 2.6 to 20.9) | | | | trim, 20 samples at tt |
 | bias_startup (us) | 5 | 0 | 0 | 0 | 0 | bias_startup |
 | ladder_loop_stability (deg) | 45 | 79.4 | 98.1 | 75.7 | 65.4 | ladder_loop |
 | guard_delay (ns) | 3 at slow_cold | 2.06 | 2.78 | 2.59 | 1.25 | guard_delay |
