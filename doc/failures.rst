@@ -109,11 +109,17 @@ stays put. The delays are 4.3 to 6.8 ns over the four corners (ad_delay at each 
 
 Output comparator slow and offset
 ---------------------------------
-FULL rises 4.4 to 5.7 ns after the input crosses its level, against the 2 ns that the stop path needs, and the
-20-sample spread is -2.2 to +3.7 mV at VO1 and -3.8 to +13.9 mV at VO2 (out_comp_threshold, tt, 20 samples,
-schematic). A 120 um input pair halved the spread of the first cut but slowed the edge; the second-stage
-output must slew about 0.65 V on a few microamps. Not fixed: a regenerative decision stage is the next attempt,
-and the VO2 divider needs larger resistors to match.
+FULL rose 4.5 ns (VO1) and 5.7 ns (VO2) after the input crossed its level at 10 mV/ns, against the 3 ns row,
+and the 20-sample spread was -2.2 to +3.7 mV at VO1 and -3.8 to +13.9 mV at VO2 (out_comp_threshold, tt,
+20 samples, commit a7f602d, schematic). The preamp's rhigh loads with the second pair's gates made a 1 ns pole,
+and the second stage had to slew its output 0.8 V on 6 uA. The divider's bottom capacitor ignored the
+comparator's input gate, so its fast ratio was 0.44 against a dc ratio of 0.48. Fix, in part: a preamp at
+12 uA a side into 30 kohm, a 2/0.45 um second pair on 16 units, a three-unit output sink, and a bottom
+capacitor trimmed to the fast ratio. FULL now rises in 2.79 ns (VO1) and 3.67 ns (VO2) at 74.7 uA for both
+comparators and the divider (was 33.7 uA), but the smaller second pair widened the spread to sigma 2.2 mV at
+VO1 and 5.2 mV at VO2 (out_comp_threshold, tt, nominal and 20 samples, schematic). The VO2 comparator sees
+only 4.8 mV/ns through the divider, which costs it about a nanosecond. Not fixed: an offset trim of each
+comparator and a faster VO2 path.
 
 Whole-circuit runs stop with "timestep too small"
 -------------------------------------------------

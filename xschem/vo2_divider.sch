@@ -20,7 +20,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CT model=cap_cmim w=36u l=38u m=1 spi
 C {lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=VO2}
 C {lab_pin.sym} 520 30 0 1 {name=l6 sig_type=std_logic lab=DIV}
 T {speed-up: ac ratio matched to the incremental dc ratio of 0.47 (rhigh voltage coefficient)} 480 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CB model=cap_cmim w=36u l=39u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CB model=cap_cmim w=36u l=34u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l7 sig_type=std_logic lab=DIV}
 C {lab_pin.sym} 780 30 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {13 parts: sets the ac ratio to 0.48 and swamps the comparator input} 740 45 0 0 0.2 0.2 {}
+T {smaller than 13 parts by the comparator input gate, so the fast ratio is the dc ratio} 740 45 0 0 0.2 0.2 {}
