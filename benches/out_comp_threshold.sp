@@ -18,9 +18,14 @@ ro1 vo1src vo1 1
 vo2src vo2src 0 pwl(0 2.490 0.2u 2.490 1.2u 2.585 2.2u 2.490 2.4u 2.490 {2.4u+8n/0.48} {2.490+0.08/0.48} 2.5u {2.490+0.08/0.48})
 ro2 vo2src vo2 1
 
-xfull1 vo1 vref vdda 0 vbn vbp full1 out_comp
+* untrimmed code
+xfull1 vo1 vref vdda 0 vbn vbp 0 0 0 0 0 full1 out_comp
 xdiv vo2 0 div vo2_divider
-xfull2 div vref vdda 0 vbn vbp full2 out_comp
+xfull2 div vref vdda 0 vbn vbp 0 0 0 0 0 full2 out_comp
+
+* both comparators start below their levels; the hint keeps the cold corner's operating point
+* off the bistable middle
+.nodeset v(full1)=0 v(full2)=0
 
 * stop-path inputs
 cf1 full1 0 20f
