@@ -139,3 +139,87 @@ def test_ties_garbled_are_refused(tmp_path):
     path.write_text("* TRIM_N_ON = 9 (1001)\n")
     with pytest.raises(trim.TrimError):
         trim.read_ties(path)
+
+
+# output comparator trim
+
+def comparator_line(untrimmed, step):
+    return {value: untrimmed + value * step for value in range(-15, 16)}
+
+
+class Comparators:
+    def __init__(self, lines):
+        self.lines = lines
+        self.calls = 0
+
+    def __call__(self, values):
+        self.calls += 1
+        return {name: self.lines[name][value] for name, value in values.items()}
+
+
+def test_comparator_known_answer():
+    # -1.75 mV at VO1 and +4.3 mV at VO2 untrimmed
+    chip = Comparators({"vo1": comparator_line(-1.75, 0.52), "vo2": comparator_line(4.3, 1.09)})
+    values, table = trim.comparator_search(chip)
+    assert values == {"vo1": 3, "vo2": -4}
+    assert table["vo1"][3] == pytest.approx(-0.19)
+    assert chip.calls <= 5
+
+
+def test_comparator_search_reaches_the_ends():
+    chip = Comparators({"vo1": comparator_line(-12.0, 0.52), "vo2": comparator_line(25.0, 1.09)})
+    values, _ = trim.comparator_search(chip)
+    assert values == {"vo1": 15, "vo2": -15}
+
+
+def test_comparator_step_off_by_factor_two_or_sign_is_refused():
+    for step in (1.04, 0.26, -0.52):
+        with pytest.raises(trim.TrimError):
+            trim.predict_value(comparator_line(0.0, step), 0.0, 0.52)
+
+
+def test_comparator_bits():
+    assert trim.comparator_bits(0) == [0, 0, 0, 0, 0]
+    assert trim.comparator_bits(5) == [1, 0, 1, 0, 1]
+    assert trim.comparator_bits(-5) == [0, 0, 1, 0, 1]
+    assert trim.comparator_bits(-15) == [0, 1, 1, 1, 1]
+    for value in (16, -16, 1.0):
+        with pytest.raises(trim.TrimError):
+            trim.comparator_bits(value)
+
+
+def test_comparator_ties():
+    lines = trim.comparator_tie_lines({"vo1": 3, "vo2": -4})
+    assert "* TRIM_FULL1 = +3 (10011)" in lines
+    assert "vtie_trim_full14 TRIM_FULL14 VDDA 0" in lines
+    assert "vtie_trim_full24 TRIM_FULL24 VSS 0" in lines
+    assert "vtie_trim_full22 TRIM_FULL22 VDDA 0" in lines
+
+
+def test_best_value_in_both_orders():
+    assert trim.best_value({2: -0.3, 3: 0.2}, 0.0) == 3
+    assert trim.best_value({3: 0.2, 2: -0.3}, 0.0) == 3
+    assert trim.best_value({2: 0.2, 3: -0.3}, 0.0) == 2
+    assert trim.best_value({3: -0.3, 2: 0.2}, 0.0) == 2
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert trim.worst([0.5, -2.5, 1.0]) == -2.5
+    assert trim.worst([1.0, -2.5, 0.5]) == -2.5
+    assert trim.worst([-0.5, 2.5]) == 2.5
+    assert trim.worst([2.5, -0.5]) == 2.5
+    with pytest.raises(trim.TrimError):
+        trim.worst([])
+    with pytest.raises(trim.TrimError):
+        trim.worst([1.0, float("nan")])
+
+
+def test_comparator_search_refuses_a_lost_measurement():
+    with pytest.raises(trim.TrimError):
+        trim.comparator_search(lambda values: {"vo1": 0.0})
+
+
+def test_comparator_level_lost_after_a_later_sweep_is_refused():
+    # ngspice prints an empty value when a measure vector is gone
+    with pytest.raises(trim.TrimError):
+        trim.parse_figures("vo1 = \nvo2 = -2.1\n", ["vo1", "vo2"])

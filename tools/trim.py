@@ -175,6 +175,116 @@ def read_ties(path):
     return codes
 
 
+# output comparators: sign-magnitude offset trim, TRIM4 set raises the upper level
+COMPARATOR_LIMIT = 15
+# mV per code at the sensed output, VO2's is the VO1 step through the divider
+COMPARATOR_STEP_MV = {"vo1": 0.52, "vo2": 1.09}
+COMPARATOR_PINS = {"vo1": "TRIM_FULL1", "vo2": "TRIM_FULL2"}
+
+
+def check_value(value):
+    if not isinstance(value, int) or abs(value) > COMPARATOR_LIMIT:
+        raise TrimError(f"comparator trim {value!r} outside -{COMPARATOR_LIMIT}..{COMPARATOR_LIMIT}")
+    return value
+
+
+def comparator_bits(value):
+    """Pin levels TRIM4..TRIM0 of a signed comparator trim."""
+    value = check_value(value)
+    magnitude = abs(value)
+    return [1 if value > 0 else 0] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def predict_value(measured, target, step):
+    """Signed trim expected to hit the target, from a straight line through the measurements."""
+    points = sorted((check_value(value), float(level)) for value, level in measured.items())
+    if len(points) < 2:
+        raise TrimError("need at least two measured trims")
+    count = len(points)
+    mean_value = sum(value for value, _ in points) / count
+    mean_level = sum(level for _, level in points) / count
+    spread = sum((value - mean_value) ** 2 for value, _ in points)
+    if spread == 0:
+        raise TrimError("measured trims are all the same")
+    slope = sum((value - mean_value) * (level - mean_level) for value, level in points) / spread
+    if not 0.7 * step <= slope <= 1.4 * step:
+        raise TrimError(f"step {slope:.3f} mV per code, expected about {step} mV")
+    value = round(mean_value + (target - mean_level) / slope)
+    return min(max(value, -COMPARATOR_LIMIT), COMPARATOR_LIMIT)
+
+
+def best_value(measured, target):
+    """Measured trim closest to the target; a tie goes to the smaller trim."""
+    if not measured:
+        raise TrimError("nothing measured")
+    for value, level in measured.items():
+        check_value(value)
+        if not math.isfinite(level):
+            raise TrimError(f"trim {value}: level is not finite")
+    return min(measured, key=lambda value: (abs(measured[value] - target), abs(value), value))
+
+
+def comparator_search(measure, steps=COMPARATOR_STEP_MV, targets=None):
+    """Finds both comparator trims at once.
+
+    measure takes a dict comparator -> signed trim and returns comparator -> level error in mV.
+    Returns the chosen trims and every measurement, comparator -> {trim: mV}.
+    """
+    names = list(steps)
+    targets = targets or {name: 0.0 for name in names}
+    table = {name: {} for name in names}
+
+    def run(values):
+        levels = measure({name: check_value(values[name]) for name in names})
+        for name in names:
+            if name not in levels:
+                raise TrimError(f"{name}: no measurement returned")
+            table[name][values[name]] = float(levels[name])
+
+    for value in (0, -COMPARATOR_LIMIT, COMPARATOR_LIMIT):
+        run({name: value for name in names})
+
+    guess = {name: predict_value(table[name], targets[name], steps[name]) for name in names}
+    if any(guess[name] not in table[name] for name in names):
+        run(guess)
+
+    neighbour = {}
+    for name in names:
+        value = guess[name]
+        residual = targets[name] - table[name][value]
+        neighbour[name] = min(max(value + (1 if residual > 0 else -1), -COMPARATOR_LIMIT), COMPARATOR_LIMIT)
+        if abs(residual) <= SURE * steps[name]:
+            neighbour[name] = value
+    if any(neighbour[name] not in table[name] for name in names):
+        run(neighbour)
+
+    chosen = {name: best_value(table[name], targets[name]) for name in names}
+    return chosen, table
+
+
+def comparator_tie_lines(values, high="VDDA", low="VSS"):
+    """SPICE ties of the comparator trim pins, TRIM4 (sign) first."""
+    lines = []
+    for name in sorted(values):
+        bits = comparator_bits(values[name])
+        lines.append(f"* {COMPARATOR_PINS[name]} = {values[name]:+d} ({''.join(map(str, bits))})")
+        for bit, level in zip((4, 3, 2, 1, 0), bits):
+            pin = f"{COMPARATOR_PINS[name]}{bit}"
+            lines.append(f"vtie_{pin.lower()} {pin} {high if level else low} 0")
+    return lines
+
+
+def worst(values):
+    """The value farthest from zero, sign kept; a tie keeps the first."""
+    values = list(values)
+    if not values:
+        raise TrimError("no values")
+    for value in values:
+        if not math.isfinite(value):
+            raise TrimError(f"value {value!r} is not finite")
+    return max(values, key=abs)
+
+
 if __name__ == "__main__":
     # a table of measurements on standard input: threshold code mV
     table = {}
