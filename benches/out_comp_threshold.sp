@@ -12,10 +12,11 @@ xbn vbn vbn 0 0 sg13_hv_nmos w=1u l=2u ng=1
 ibp vbp 0 1u
 xbp vbp vbp vbias vbias sg13_hv_pmos w=2u l=2u ng=1
 
-* slow ramps through both levels, back down, then 10 mV/ns at the comparator inputs
-vo1src vo1src 0 pwl(0 1.195 0.2u 1.195 1.2u 1.240 2.2u 1.195 2.4u 1.195 2.408u 1.275 2.5u 1.275)
+* slow ramps through both levels, wide enough for untrimmed samples, back down, then 10 mV/ns at the
+* comparator inputs
+vo1src vo1src 0 pwl(0 1.185 0.2u 1.185 1.2u 1.240 2.2u 1.185 2.3u 1.195 2.4u 1.195 2.408u 1.275 2.5u 1.275)
 ro1 vo1src vo1 1
-vo2src vo2src 0 pwl(0 2.490 0.2u 2.490 1.2u 2.585 2.2u 2.490 2.4u 2.490 {2.4u+8n/0.48} {2.490+0.08/0.48} 2.5u {2.490+0.08/0.48})
+vo2src vo2src 0 pwl(0 2.470 0.2u 2.470 1.2u 2.585 2.2u 2.470 2.3u 2.490 2.4u 2.490 {2.4u+8n/0.48} {2.490+0.08/0.48} 2.5u {2.490+0.08/0.48})
 ro2 vo2src vo2 1
 
 * untrimmed code
