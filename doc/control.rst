@@ -54,6 +54,58 @@ Thresholds
      - -63
      - +90
 
+Output comparator trim
+----------------------
+Each output comparator has a 5-bit sign-magnitude offset trim. Binary-weighted current sinks of 0.2 uA a
+unit are steered into one load node of the preamp, so the upper level moves by about 0.52 mV a code at VO1
+and 1.09 mV a code at VO2. The production trim in ``tools/trim.py`` measures both levels at 27 C and 2.5 V
+with the trims at 0 and at both ends, predicts each trim from a straight line, and keeps the measured trim
+closest to the level.
+
+.. list-table:: out_comp ports, in netlist order
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VS
+     - in
+     - sensed voltage (VO1, or DIV from vo2_divider)
+   * - VREF
+     - in
+     - 1.2 V reference
+   * - VDDA, VSS
+     - supply
+     -
+   * - VBN, VBP
+     - in
+     - bias (VBP is not used)
+   * - TRIM4
+     - in
+     - trim sign, high raises the upper level
+   * - TRIM3 to TRIM0
+     - in
+     - trim magnitude, 0 to 15
+   * - FULL
+     - out
+     - high above the upper level until the input falls below the lower level
+
+.. list-table:: Comparator levels, tt, schematic
+   :header-rows: 1
+
+   * - Figure
+     - VO1 (mV)
+     - VO2 (mV)
+   * - untrimmed upper level, 20 samples (out_comp_threshold)
+     - -5.5 to +1.7
+     - -10.8 to +12.1
+   * - trimmed upper level over 2.375 to 2.625 V and -20 to 85 C, 20 samples (out_trim)
+     - -1.65 to +0.65
+     - -2.5 to +1.3
+   * - hysteresis, nominal
+     - 5.7
+     - 13.0
+
 Behavioural study
 -----------------
 ``model/study.py`` runs the bench link (transmitter, coupled coils, C2 less 10 pF of macro capacitance, 10 nF

@@ -71,11 +71,32 @@ stays put. The delays are 4.3 to 6.8 ns over the four corners (ad_delay at each 
 
 Output comparator slow and offset
 ---------------------------------
-FULL rises 4.4 to 5.7 ns after the input crosses its level, against the 2 ns that the stop path needs, and the
-20-sample spread is -2.2 to +3.7 mV at VO1 and -3.8 to +13.9 mV at VO2 (out_comp_threshold, tt, 20 samples,
-schematic). A 120 um input pair halved the spread of the first cut but slowed the edge; the second-stage
-output must slew about 0.65 V on a few microamps. Not fixed: a regenerative decision stage is the next attempt,
-and the VO2 divider needs larger resistors to match.
+FULL rose 4.4 to 5.7 ns after the input crossed its level, against the 3 ns of the full_delay row, and the
+20-sample spread was -2.2 to +3.7 mV at VO1 and -3.8 to +13.9 mV at VO2 (out_comp_threshold, tt, 20 samples,
+schematic). Most of the delay sat in the second stage, whose output node had to slew from the rail through
+about 1 V on a few microamps, and in the preamp, whose 120 x 1 um pair loaded the cascodes. Fix: the preamp
+runs at 16 uA a side into 30 kohm with l=0.5u inputs, the second stage uses 0.6 um devices on a 12 uA tail,
+the hysteresis sink was scaled to the new preamp gm, and the divider's bottom capacitor and lower resistor
+were resized for the smaller gate load. FULL now rises in 2.09 ns (VO1) and 2.47 ns (VO2) at tt and at most
+2.89 ns at slow_hot (out_comp_threshold at each corner, schematic), at 81 uA for both comparators and the
+divider. The offset is removed by a 5-bit trim per comparator, and the trimmed levels stay within -1.65 to
++0.65 mV at VO1 and -2.5 to +1.3 mV at VO2 over supply and temperature (out_trim, tt, 20 samples,
+schematic).
+
+Comparator operating point lost at slow_cold
+--------------------------------------------
+A diode clamp that held the second-stage output near 2.4 V made the operating point of out_comp_threshold
+fail at slow_cold ("timestep too small" in the transient operating point, schematic), and it also moved the
+upper level by -1.5 mV between 27 and 85 C. Fix: the clamp was removed, which cost no speed with the small
+second stage. The bench also sets FULL low as a node hint, since both comparators start below their levels.
+
+Untrimmed samples outside the bench's ramps
+-------------------------------------------
+With the trim pins at zero, 3 of 20 samples had a lower level below the start of the slow ramp, so FULL never
+fell and no rising event was found (out_comp_threshold, tt, 20 samples, schematic). Fix: the slow ramps start
+20 mV (VO1) and 40 mV (VO2) below the upper levels. The same cause stopped the comparator trim bench when the
+end trims moved a level out of its sweep (out_trim, tt, 20 samples, 14 runs without a value), and its sweeps
+now start 30 and 60 mV below the levels.
 
 Whole-circuit runs stop with "timestep too small"
 -------------------------------------------------
