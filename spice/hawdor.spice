@@ -4,6 +4,7 @@
 .subckt hawdor AC CT VO1 VO2 VDDA VDRV VDDL VSS VREF CLK
 + TRIM_P_ON3 TRIM_P_ON2 TRIM_P_ON1 TRIM_P_ON0 TRIM_P_OFF3 TRIM_P_OFF2 TRIM_P_OFF1 TRIM_P_OFF0
 + TRIM_N_ON3 TRIM_N_ON2 TRIM_N_ON1 TRIM_N_ON0 TRIM_N_OFF3 TRIM_N_OFF2 TRIM_N_OFF1 TRIM_N_OFF0
++ TRIM_FULL14 TRIM_FULL13 TRIM_FULL12 TRIM_FULL11 TRIM_FULL10 TRIM_FULL24 TRIM_FULL23 TRIM_FULL22 TRIM_FULL21 TRIM_FULL20
 
 * power stage and active diodes
 xpower AC CT VO1 VO2 VSS VDRV ndrvb pdrv fdrvb gn gp gf gscm power_stage
@@ -17,9 +18,9 @@ xfw fw_h ovp trn trp rstn_h gn gp gf VDRV VSS fdrvb fon fw_driver
 * bias, references and sensing
 xbias VDDA VSS VO1 vbn vbp rstn_h ovp bias_por
 xladder VDDA VSS VREF vbn vbp vlp vln ladder_bias
-xcomp1 VO1 VREF VDDA VSS vbn vbp full1 out_comp
+xcomp1 VO1 VREF VDDA VSS vbn vbp TRIM_FULL14 TRIM_FULL13 TRIM_FULL12 TRIM_FULL11 TRIM_FULL10 full1 out_comp
 xdivider VO2 VSS div2 vo2_divider
-xcomp2 div2 VREF VDDA VSS vbn vbp full2 out_comp
+xcomp2 div2 VREF VDDA VSS vbn vbp TRIM_FULL24 TRIM_FULL23 TRIM_FULL22 TRIM_FULL21 TRIM_FULL20 full2 out_comp
 xguard AC VO2 VSS VDDA vbn vbp trn trp guard
 
 * level shifters into and out of the selector

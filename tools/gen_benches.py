@@ -36,6 +36,8 @@ def trim_ties():
     for name in ("p_on", "p_off", "n_on", "n_off"):
         for bit in UNTRIMMED:
             nets.append("vdda" if bit == "1" else "0")
+    # output comparators untrimmed
+    nets += ["0"] * 10
     return " ".join(nets)
 
 
@@ -140,6 +142,7 @@ ipreset_rx rx1 ac pwl(0 {-i2:.6e} 5p 0)
 * selector in the state it holds at this point of regulation, forced only during the operating point
 {flip_flop_ic(start, vo1)}
 .nodeset v(xdut.xpower.bf)={vo1:.3f} v(xdut.xpower.bs)={vo1:.3f}
+.nodeset v(xdut.full1)=0 v(xdut.full2)=0
 
 * saved: the terminals of every sg13_hv MOS for the stress figure, and the currents of the coil and supplies
 {saves}
