@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 clean:
 	rm -rf build spec
 
-.PHONY: test benches startup sweeps study
+.PHONY: test benches startup startup_strong sweeps study
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -56,6 +56,12 @@ build/%/run.sp: benches/%.sp netlists selector
 startup: build/startup/run.sp
 	cd build/startup && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^(settle_us|release|vo2_peak|vo1_end|vo2_end)' run.log; exit $$status
+
+# judged from reset release to the end; a run cut short by the solver is reported, never passed
+startup_strong: build/startup_strong/run.sp
+	cd build/startup_strong && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
+	  grep -m 1 -i 'timestep too small' run.log; \
+	  $(PYTHON) $(abspath tools/startup_post.py) --deck run.sp --raw run.raw
 
 .PRECIOUS: build/%/run.sp
 
