@@ -60,7 +60,7 @@ startup: build/startup/run.sp
 # judged from reset release to the end; a run cut short by the solver is reported, never passed
 startup_strong: build/startup_strong/run.sp
 	cd build/startup_strong && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
-	  grep -m 1 -i 'timestep too small' run.log; \
+	  grep -o -m 1 -i 'timestep too small; time = [0-9.e+-]*' run.log; \
 	  $(PYTHON) $(abspath tools/startup_post.py) --deck run.sp --raw run.raw
 
 .PRECIOUS: build/%/run.sp

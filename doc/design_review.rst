@@ -88,8 +88,9 @@ S1 to S4. Runs named "pending" are not built yet and stand in ``signoff/pending`
        first pulses overshoot VO1 and VO2 for over 30 cycles.
      - blocking
      - The selector resets into fast-stop mode and freewheel, so no pulse starts from a running tank.
-     - regulation_strong (starts from the selector's reset state); a transistor cold start at k = 0.08 is
-       pending
+     - regulation_strong (starts from the selector's reset state); ``make startup_strong`` (transistor cold
+       start, not in CI) fails: freewheel lasts 7 ns after release, the VO1 half starts at 0.22 A and VO1
+       reaches 1.318 V (design failures)
    * - S2
      - At k = 0.05 and 1 kohm the restart cost and the wait for an edge take VO1 below 1.14 V while the pce
        row passes.

@@ -100,6 +100,26 @@ release the gate is within 10 uV of VDRV, and the pump takes 4.8 uW from the tan
 0.04 uA from VDRV. The pump's first capacitor then sits between AC and VSS, so the AC node of the macro reads
 16.9 pF instead of 9.0 pF, and the benches take 17 pF off C2.
 
+Cold start at k = 0.08 overshoots after reset release
+-----------------------------------------------------
+From empty outputs at k = 0.08 and 10 kohm, reset was released at 1.689 us with VO1 at 1.084 V, VO2 at 2.523 V
+and 0.18 A in the coil (``make startup_strong``, tt, commit addd21f, schematic, judged by
+``tools/startup_post.py``). The selector left reset in freewheel, but the falling clock edge 7 ns later found
+VO1 below its FULL level and started the VO1 half with 0.22 A still in the coil. VO1 passed 1.2 V at 1.715 us,
+FULL1 rose 5 ns later and S0X closed again at 1.724 us. VO1 peaked at 1.318 V and VO2, which rides on VO1
+through C_O2, at 2.744 V. Freewheel then held both outputs while the loads drained them, so VO1 stayed above
+1.26 V for 8.4 cycles after release and VO2 above 2.625 V for 9.8 cycles. The worst hv stress after release was
+3.13 V on MP, with AC at -0.39 V against a gate at VO2. The run stopped with "timestep too small" at 4.351 us,
+18 cycles after release, on the clock edge where the first VO1 half after the freewheel was due, so the verdict
+is fail on both outputs and nothing later was seen.
+
+Cause: the reset state holds freewheel only until the next clock edge, which is far too short to empty the
+tank. An output below FULL at release therefore restarts from a running tank, which is the case S1 was meant to
+rule out. Not fixed.
+
+Before release, outside the judged window, node kmid of ``bias_por`` (between the two 40 um start PMOS) swung to
+-7.4 V from 0.89 to 1.16 us, which put 8.6 V across XMSU1 (same run). This has not been examined.
+
 Active-diode chains over 8 ns
 -----------------------------
 The first chains took 7.0 to 9.5 ns to turn off at slow_cold (ad_delay, schematic), because a current limiter

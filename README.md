@@ -70,8 +70,11 @@ Two commands set up and run everything on a fresh machine with the kit under `$P
 | tests | `make test` |
 
 `make` builds the xschem netlists and synthesises the selector. `make startup` runs the transistor cold start
-at k = 0.05 and 1 kohm from empty outputs (about an hour, not in CI). `make benches` regenerates the
-whole-circuit decks from the behavioural link model, and `make study` repeats the control-law study.
+at k = 0.05 and 1 kohm from empty outputs (about an hour, not in CI). `make startup_strong` runs the cold start
+at k = 0.08 and 10 kohm and judges it from reset release to the end (`tools/startup_post.py`, not in CI). Its
+last line reads `verdict = pass`, `fail` or `incomplete`, and a run cut short by the solver is never a pass.
+`make benches` regenerates the whole-circuit decks from the behavioural link model, and `make study` repeats
+the control-law study.
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches over the corners
 and judges every row. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
