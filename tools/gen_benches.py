@@ -212,6 +212,8 @@ def startup_strong_deck(k=0.08, rl=1e4, t_end=10e-6):
 * saved: the terminals of every sg13_hv MOS for the stress figure, reset and the selector outputs
 {saves}
 
+* as in the regulation decks
+.option abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .tran 2n {t_end:.6e} 0 0.5n
 .control
 set filetype=binary
