@@ -67,6 +67,12 @@ class Law:
     no_latch: int = 0
     half_stop: int = 0
     single_half: int = 0
+    # light mode, single half while set
+    light_set: int = 0  # rising edges in a row with both full
+    light_clear: int = 0  # rising edges in a row without
+    light_set_cycles: int = 0  # freewheel interval that sets it
+    light_clear_halves: int = 0  # halves run before both full
+    light_start: int = 0  # 1 set, 2 as held in regulation
     stop_at_once: int = 0
     edge_freewheel: int = 0
     # delays (s)
@@ -228,6 +234,8 @@ class Result:
     stop_currents: list = field(default_factory=list)
     body_charge: float = 0.0
     stress: float = 0.0
+    light_edges: int = 0
+    light_entries: int = 0
 
     @property
     def error_pct(self):
@@ -280,6 +288,10 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
         return j_n, i_p, i_f
 
     released = False
+    # regulation holds light mode at a freewheel start only
+    light = law.light_start == 1 or (law.light_start == 2 and start == "freewheel")
+    light_count = 0
+    run_halves = 0
     t = 0.0
     half = 0 if start == "freewheel" else 1
     # time origin: rising clock edge (freewheel) or the tank's upward crossing near it
@@ -338,13 +350,36 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
                         result.fast_entries += 1
             else:
                 enter = (f1 and f2 and not law.no_latch) if fast_q else (r1 and r2)
-                if law.single_half and released:
+                if (law.single_half and released) or light:
                     # one half out of freewheel, then back, so no pulse starts from a running tank
                     enter = True
                 released = False
                 if enter:
                     fw_q = True
                     interval_cycles = 0
+
+            # light mode, updated after the decision as a flip-flop would be
+            light_was = light
+            both_full = f1 and f2
+            if law.light_set and rising:
+                if both_full != light:
+                    light_count += 1
+                    if light_count >= (law.light_clear if light else law.light_set):
+                        light = both_full
+                        light_count = 0
+                else:
+                    light_count = 0
+            if law.light_set_cycles:
+                if both_full:
+                    run_halves = 0
+                elif not fw_q:
+                    run_halves += 1
+                if fw_q and interval_cycles >= law.light_set_cycles:
+                    light = True
+                if run_halves >= law.light_clear_halves:
+                    light = False
+            result.light_edges += light
+            result.light_entries += light and not light_was
 
         stop_all = fast_q and f1 and f2
         if law.half_stop:
@@ -438,6 +473,12 @@ CASES = {
     "strong": dict(k=0.08, rl1=1e4, rl2=1e4, start="freewheel"),
 }
 
+# loads between the judged cases, run only by name
+SPOT_CASES = {
+    "pce_3k": dict(k=0.05, rl1=3e3, rl2=3e3, start="running"),
+    "weak_10k": dict(k=0.03, rl1=1e4, rl2=1e4, start="freewheel"),
+}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -455,7 +496,9 @@ def main(argv=None):
     print("| case | vo1 min | vo1 max | vo2 min | vo2 max | error % | guard | s0x/cycle | pce % | switch stress V | body nC |")
     print("|---|---|---|---|---|---|---|---|---|---|---|")
     for name in args.cases:
-        case = CASES[name]
+        if name not in CASES and name not in SPOT_CASES:
+            parser.error(f"no case {name}")
+        case = CASES.get(name) or SPOT_CASES[name]
         link = Link(k=case["k"], rl1=case["rl1"], rl2=case["rl2"])
         r = run_law(link, law, case["start"], dt=args.dt)
         print(f"| {name} | {r.vo1_min:.4f} | {r.vo1_max:.4f} | {r.vo2_min:.4f} | {r.vo2_max:.4f} | "
