@@ -56,7 +56,7 @@ Thresholds
 
 Behavioural study
 -----------------
-``model/study.py`` runs the bench link (transmitter, coupled coils, C2 less 10 pF of macro capacitance, 10 nF
+``model/study.py`` runs the bench link (transmitter, coupled coils, C2 less the macro capacitance at AC, 10 nF
 outputs, loads) with switches of fixed on resistance (MN 0.7, MP 1.0, S0X 0.4 ohm), body diodes at 0.6 V, and
 comparators with these delays unless a run sets others: FULL 2 ns, reserve 5 ns, active-diode turn-on 2 ns and
 turn-off 3 ns, fast stop 1.5 ns after FULL, freewheel request 2 ns, dead time 2 ns, guard 3 ns, minimum on time
@@ -64,7 +64,9 @@ turn-off 3 ns, fast stop 1.5 ns after FULL, freewheel request 2 ns, dead time 2 
 transistor decks use. PCE subtracts 180 uA at 2.5 V and the gate charge of every switching event (MN 5 pF, MP
 10 pF, S0X 43 pF at 2.5 V). Switch stress is the larger of V(VO2) - V(AC) and V(AC). All figures below are
 model figures; the cases are k = 0.03 with 1 kohm (weak), k = 0.05 with 1 kohm (pce) and k = 0.08 with
-10 kohm (strong), each over 100 cycles.
+10 kohm (strong), each over 100 cycles. The macro capacitance is 17 pF from the built law rerun onwards and
+10 pF in the rows above it. Every command starts with ``python3 model/study.py``, and the light-mode rows
+also set ``always_fast=1`` and ``fast_clear_cycles=0``.
 
 .. list-table:: Laws and delays studied (error is the larger output deviation, in %)
    :header-rows: 1
@@ -101,6 +103,76 @@ model figures; the cases are k = 0.03 with 1 kohm (weak), k = 0.05 with 1 kohm (
      - 6.56
      - 6.52 (29.3)
      - 5.75
+   * - built law rerun, ``--set always_fast=1 --set fast_clear_cycles=0``
+     - 6.96
+     - 5.35 (29.6)
+     - 4.66
+   * - built law, one half out of freewheel at every load, ``--set always_fast=1 --set fast_clear_cycles=0
+       --set single_half=1``
+     - 86.37
+     - 80.98 (-58.2)
+     - 2.73
+   * - light mode, ``--set light_set=5 --set light_clear=3 --set light_start=2``
+     - 6.96
+     - 5.35 (29.6)
+     - 2.73
+   * - built law with FULL at 3 ns, ``--set always_fast=1 --set fast_clear_cycles=0 --set t_full=3e-9``
+     - 6.63
+     - 8.13 (30.4)
+     - 6.20
+   * - light mode with FULL at 3 ns, ``--set light_set=5 --set light_clear=3 --set light_start=2 --set
+       t_full=3e-9``
+     - 6.63
+     - 8.13 (30.4)
+     - 3.58
+   * - built law with FULL at 3 ns and fast stop at 2 ns, ``--set always_fast=1 --set fast_clear_cycles=0
+       --set t_full=3e-9 --set t_fast_stop=2e-9``
+     - 6.63
+     - 8.30 (30.4)
+     - 6.16
+   * - light mode with FULL at 3 ns and fast stop at 2 ns, ``--set light_set=5 --set light_clear=3 --set
+       light_start=2 --set t_full=3e-9 --set t_fast_stop=2e-9``
+     - 6.63
+     - 8.30 (30.4)
+     - 3.60
+   * - built law with the measured block delays, ``--set always_fast=1 --set fast_clear_cycles=0 --set
+       t_full=4.5e-9 --set t_fast_stop=1.4e-9 --set t_ad_on=7e-9 --set t_ad_off=8e-9``
+     - 7.39
+     - 9.63 (37.8)
+     - 12.86
+   * - light mode with the measured block delays, ``--set light_set=5 --set light_clear=3 --set light_start=2
+       --set t_full=4.5e-9 --set t_fast_stop=1.4e-9 --set t_ad_on=7e-9 --set t_ad_off=8e-9``
+     - 7.39
+     - 9.63 (37.8)
+     - 7.69
+   * - light mode cleared at the start, ``--set light_set=5 --set light_clear=3``
+     - 6.96
+     - 5.35 (29.6)
+     - 4.66
+   * - light mode set at the start, ``--set light_set=5 --set light_clear=3 --set light_start=1``
+     - 19.36
+     - 15.53 (29.6)
+     - 2.73
+   * - light mode set after 3 and cleared after 1 rising edge, ``--set light_set=3 --set light_clear=1 --set
+       light_start=2``
+     - 6.96
+     - 5.35 (29.6)
+     - 4.66
+   * - light mode set after 4 and cleared after 2 rising edges, ``--set light_set=4 --set light_clear=2 --set
+       light_start=2``
+     - 6.96
+     - 5.35 (29.6)
+     - 2.73
+   * - light mode set by a freewheel interval of 3 cycles and cleared after 4 halves without both outputs
+       full, ``--set light_set_cycles=3 --set light_clear_halves=4 --set light_start=2``
+     - 6.96
+     - 5.35 (29.6)
+     - 2.73
+   * - as above with an interval of 2 cycles, ``--set light_set_cycles=2 --set light_clear_halves=4 --set
+       light_start=2``
+     - 6.96
+     - 5.35 (29.6)
+     - 2.73
 
 .. list-table:: Built law, ``python3 model/study.py --set always_fast=1 --set fast_clear_cycles=0``
    :header-rows: 1
@@ -142,6 +214,86 @@ model figures; the cases are k = 0.03 with 1 kohm (weak), k = 0.05 with 1 kohm (
      - 0.18
      - (not judged)
 
+Light mode
+----------
+In light mode a release from freewheel delivers exactly one half. Freewheel is left at the edge that starts
+the half of a low output, as in rule 3, and is entered again at the next edge whatever the FULL levels are, so
+no conduction starts from a running tank. At k = 0.08 with 10 kohm that removes the overshoot of a pulse that
+follows a half still ringing (VO1 1.2559 V in the built law, 1.2327 V in light mode). At 1 kohm every half
+then costs a restart of more than a cycle, so the mode must stay cleared at heavy load.
+
+The detector in the state selector contains a mode flip-flop (LIGHT) and a 3-bit counter (COUNT), both clocked
+by the rising CLK edge and reset to 0. At every rising edge FULL1 and FULL2 are sampled and ANDed. If the
+result equals LIGHT, COUNT is cleared. Otherwise COUNT is incremented, and LIGHT toggles with COUNT cleared
+when the sample is the fifth in a row with LIGHT low or the third in a row with LIGHT high. While LIGHT is
+high the running state lasts one half, so the freewheel decision becomes ``fw_q ? full2 : (both_full |
+light)`` at the rising edge and ``fw_q ? full1 : (both_full | light)`` at the falling edge. The stop path (hold, en_n, en_p and fw) is unchanged. Both outputs full at a rising edge means
+that the selector enters or stays in freewheel there, so five samples in a row is a freewheel interval of at
+least five cycles. The weak and pce cases never have two in a row, and the strong case has about seven. In
+light mode the strong case has at most two rising edges in a row with an output below its upper level, so
+three never clears the mode there, while the weak and pce cases started in light mode clear it after three
+cycles. A sketch of this selector, synthesised by the flow of ``synth/selector.tcl``, has 36 cells with 6
+flip-flops, against 14 cells with 2 flip-flops for the built selector, and the version with a 2-bit counter
+(set after 4, cleared after 2) has 26 cells. ``rtl/selector.sv`` still holds the built law.
+
+The decks must preset LIGHT as regulation holds it, high with the freewheel start (k = 0.08, 10 kohm) and low
+with the running starts, and COUNT at 0 (``light_start=2`` in the study). In 100 cycles the mode stays high in
+the strong case and never sets in the weak and pce cases. With LIGHT low at the start, the strong case keeps
+the built law's figure (4.66 %, and 6.16 % with the 3 ns FULL and 2 ns fast stop), because its first pulses
+come before five freewheel cycles have passed. With LIGHT high at the start, the weak case clears the mode
+after three cycles, but the restarts run by then take VO1 down to 0.968 V by cycle 4.6. After a reset the mode
+is therefore low, and the first light-load pulses after reset are those of the built law.
+
+The detector was also run at two loads between the judged cases (``pce_3k`` and ``weak_10k`` in the study).
+The error is given in %, and the slow stop path is FULL at 3 ns with the fast stop at 2 ns.
+
+.. list-table:: Loads between the judged cases
+   :header-rows: 1
+
+   * - Run
+     - k = 0.05, 3 kohm
+     - same, slow stop path
+     - k = 0.03, 10 kohm
+     - same, slow stop path
+   * - built law
+     - 5.09
+     - 5.73
+     - 3.14
+     - 3.98
+   * - light mode, set after 5 and cleared after 3
+     - 5.09
+     - 5.73
+     - 3.09
+     - 3.49
+   * - light mode, set after 4 and cleared after 2
+     - 5.09
+     - 5.72
+     - 2.59
+     - 3.29
+   * - freewheel interval of 3 cycles, cleared after 4 halves
+     - 5.09
+     - 7.35
+     - 2.81
+     - 3.77
+   * - freewheel interval of 2 cycles, cleared after 4 halves
+     - 7.04
+     - not run
+     - 2.81
+     - not run
+
+The commands are those of the variant table with the cases ``pce_3k weak_10k`` and, for the slow stop path,
+``--set t_full=3e-9 --set t_fast_stop=2e-9``. Single-half operation at every load gives 55.85 % at k = 0.05
+with 3 kohm and 37.56 % at k = 0.03 with 10 kohm, so it is not a light-load law by itself.
+
+Set after 5 and cleared after 3 is the chosen setting. A clear after a single rising edge drops the mode
+inside every strong episode and gives back the built law's 4.66 %. The 2-bit version matches it in the judged
+cases but leaves the mode nine times in 100 strong cycles and, with the slow stop path, enters it at
+k = 0.05 with 3 kohm, where VO1 falls to 1.137 V instead of 1.164 V. The detector that counts the freewheel
+interval and the halves run before both outputs are full again needs a counter on both clock edges, and
+with the slow stop path it enters the mode at k = 0.05 with 3 kohm, where the error rises to 7.35 %. With the measured block delays the
+strong case improves from 12.86 % to 7.69 % but still fails, because a 5.9 ns stop path overshoots even from
+freewheel.
+
 Findings
 --------
 Only the light-load case meets 5 % in the model, and only when the stop path is near 3.5 ns. At 1 kohm no law
@@ -160,3 +312,6 @@ flip-flops instead of seven, which matters in the whole-circuit runs. Two change
 attempt: parking the tank's energy in C2 by opening SCM while S0X holds the coil current, so that a stop
 neither dissipates the energy nor needs a restart, and a stop threshold that tracks the switch's on
 resistance.
+
+Light mode keeps the strong case inside 5 % with a 5 ns stop path (3.60 %) and leaves the weak and pce cases
+exactly as the built law has them. It has been studied in the model only and is not in the selector.
