@@ -69,7 +69,7 @@ class Law:
     single_half: int = 0
     # light mode, single half while set
     light_set: int = 0  # rising edges in a row with both full
-    light_clear: int = 0  # rising edges in a row without
+    light_clear: int = 0  # rising edges in a row not both full
     light_set_cycles: int = 0  # freewheel interval that sets it
     light_clear_halves: int = 0  # halves run before both full
     light_start: int = 0  # 1 set, 2 as held in regulation
