@@ -50,9 +50,11 @@ A 100-cycle whole-circuit run does not fit in ten minutes on one thread, which t
 failure. Device evaluation of the kit's PSP and r3_cmc models costs about 11 ms an iteration for the 530 MOS
 and 70 resistors of the macro, and each switching event of the power stage takes 60 to 250 time points. A
 0.3 us window took 96 s at reltol 1e-4 and 40 s at reltol 1e-3 with trtol 20 (hand runs of regulation_weak at
-tt, schematic). Fixes taken: the selector was cut from 34 to 14 cells with the fast-stop law, the
-whole-circuit decks run at reltol 1e-3 and trtol 20, and the sign-off allows them 90 minutes. The remaining
-run time is recorded with each CI run.
+tt, schematic), and reltol 1e-3 later stopped the runs outright. The selector was cut from 34 to 14 cells with
+the fast-stop law. Since the faster active-diode chains, which switch cleanly, a run at reltol 1e-4 takes about
+8 minutes for regulation_strong, 17 to 20 minutes for regulation_weak and 20 to 27 minutes for pce on one
+thread, with the other cores busy (hand runs at tt, commits a7f602d to 57ebc0f, schematic). The sign-off
+allows each whole-circuit run 40 minutes, and the CI time is printed by each CI run.
 
 Cold start stalls below the reset release
 -----------------------------------------
@@ -168,6 +170,12 @@ discharge is spread; the same weak case then ran past the point of failure. With
 still stopped at 2.06 us (commit 40f85d6, reltol 1e-4), just after S0X had closed and the coil current crossed
 zero. Not fixed.
 
+The CI run of commit a7f602d stopped regulation_weak at 12.98 us at tt and at 2.95 us at slow_cold, and pce
+at three corners, again with "timestep too small". Raising itl4 to 100 did not help. A 0.5 ns ceiling on the
+time step let both regulation_weak decks through (10.77 % over 100 cycles at tt, hand run of the signoff deck),
+but a pce deck still stopped at 5.66 us; adding abstol=1e-10, vntol=1e-5 and chgtol=1e-15 took it past that
+point, at about 30 % more run time. Fix: the whole-circuit and start-up decks carry both.
+
 Regulation at tt misses 5 % (transistor attempt on regulation_weak_typical and regulation_strong_typical)
 -----------------------------------------------------------------------------------------------------------
 Hand runs of the whole-circuit decks at tt (commit 40f85d6, schematic) gave 10.40 % at k = 0.03 up to 81
@@ -188,3 +196,22 @@ sample 19; a stopped run now fails the sample. Small changes (a capacitor on vlp
 moved the stops to other samples. Fix: a 0.5 ns step ceiling in the threshold transient, in place of 4 ns.
 All 20 samples then finished, with trimmed errors of 2.14 to 5.63 mV and ranges of 30.98 to 34.59 mV
 (``signoff sim signoff/hawdor.toml trim --corner tt --samples 20``, commit of this entry, schematic).
+
+Floating stack node over 3.3 V in ad_n
+--------------------------------------
+The stress figure read 3.32 V at k = 0.08 and 3.35 V at k = 0.05, on the middle node of a two-PMOS stack in
+ad_n's tap-select NOR, which floated with both devices off (regulation_strong and pce, tt, commit a7f602d,
+schematic). Held near 0 V by the solver's shunt conductance instead of near VDRV by well leakage, it was kicked
+to -0.79 V by the gate edges while its well sat at VDRV. Fix: both tap selects are NAND gates with an inverter,
+whose stack node is NMOS and sits near VSS. The worst device is then a S0X driver transistor at 3.15 V
+(regulation_strong, tt, commit 57ebc0f, schematic).
+
+A stop of one output leaves the coil current to the guard
+---------------------------------------------------------
+The selector closes S0X only when both outputs are full. A fast stop of one output therefore leaves the coil
+current with no path, AC swings past the rail and the guard closes S0X instead, which happened 97 times in the
+pce run with the faster active diodes, where PCE fell to 22.3 % (make typical-pce, commit a7f602d, schematic).
+A selector that also closed S0X when the output of the present half was full was tried: VO1 then fell to
+0.98 V in the pce run, which stopped at 3.17 us, and regulation_strong rose to 8.70 % (hand runs at tt with that
+selector, schematic). The study agrees (``--set half_stop=1``: 28.3 % at k = 0.05). Not fixed: the guard stays
+the path after a single stop.

@@ -19,16 +19,37 @@ module selector (
     assign fw_q      = ~(fw_q_rise ^ fw_q_fall);
     assign both_full = full1 & full2;
 
+    // settling after reset
+    // Freewheel is held for three rising edges after reset, so that a coil left
+    // running by the passive start has decayed to its freewheel current before the
+    // first pulse.
+    logic ready_q1, ready_q2, ready_q3;
+    logic settled;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ready_q1 <= 1'b0;
+            ready_q2 <= 1'b0;
+            ready_q3 <= 1'b0;
+        end else begin
+            ready_q1 <= 1'b1;
+            ready_q2 <= ready_q1;
+            ready_q3 <= ready_q2;
+        end
+    end
+
+    assign settled = ready_q3;
+
     // rising edge starts the half that charges VO2
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) fw_q_rise <= 1'b0;
-        else        fw_q_rise <= ~(fw_q ? full2 : both_full) ^ fw_q_fall;
+        else        fw_q_rise <= ~(fw_q ? (full2 | ~settled) : both_full) ^ fw_q_fall;
     end
 
     // falling edge starts the half that charges VO1
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) fw_q_fall <= 1'b0;
-        else        fw_q_fall <= ~(fw_q ? full1 : both_full) ^ fw_q_rise;
+        else        fw_q_fall <= ~(fw_q ? (full1 | ~settled) : both_full) ^ fw_q_rise;
     end
 
     // outputs

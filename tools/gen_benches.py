@@ -15,8 +15,8 @@ import study  # noqa: E402
 
 # selector flip-flops at t = 0: freewheel reads as both halves equal
 SELECTOR_STATE = {
-    "running": {"fw_q_rise": 1, "fw_q_fall": 0},
-    "freewheel": {"fw_q_rise": 0, "fw_q_fall": 0},
+    "running": {"fw_q_rise": 1, "fw_q_fall": 0, "ready_q1": 1, "ready_q2": 1, "ready_q3": 1},
+    "freewheel": {"fw_q_rise": 0, "fw_q_fall": 0, "ready_q1": 1, "ready_q2": 1, "ready_q3": 1},
 }
 
 BENCHES = {
