@@ -14,7 +14,8 @@ Rules
    voltage.
 3. Freewheel is left at the edge that starts the half of an output below its lower threshold (falling edge
    for VO1, rising edge for VO2).
-4. The selector resets into freewheel, so no pulse after reset starts from a running tank.
+4. The selector resets into freewheel and holds it for three rising edges after reset, so no pulse after
+   reset starts from a running tank.
 5. The guard closes S0X when AC passes a rail by 0.4 V. It is a fault path, armed after reset, and every
    whole-circuit run prints its event count.
 
@@ -287,6 +288,13 @@ three never clears the mode there, while the weak and pce cases started in light
 cycles. A sketch of this selector, synthesised by the flow of ``synth/selector.tcl``, has 36 cells with 6
 flip-flops, against 14 cells with 2 flip-flops for the built selector, and the version with a 2-bit counter
 (set after 4, cleared after 2) has 26 cells. ``rtl/selector.sv`` still holds the built law.
+
+The mode was built once in the selector (39 cells with the settling register) and run on transistors at
+k = 0.08 with LIGHT preset high (hand run of regulation_strong at tt on commit 3dc40d5 with that selector,
+schematic). It gave 6.7 % against 6.58 % without it. The half that follows a freewheel does not reach VO2 in the
+transistor circuit, because the restarted tank needs more than a half before MP conducts, so three rising
+edges pass without both outputs full, the mode clears and the next VO1 half starts from a running tank again.
+The mode was therefore not kept.
 
 The decks must preset LIGHT as regulation holds it, high with the freewheel start (k = 0.08, 10 kohm) and low
 with the running starts, and COUNT at 0 (``light_start=2`` in the study). In 100 cycles the mode stays high in

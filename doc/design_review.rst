@@ -87,10 +87,11 @@ S1 to S4. Runs named "pending" are not built yet and stand in ``signoff/pending`
      - A cold start at k = 0.08 and 10 kohm releases reset with a running tank and no fast-stop mode, so the
        first pulses overshoot VO1 and VO2 for over 30 cycles.
      - blocking
-     - The selector resets into fast-stop mode and freewheel, so no pulse starts from a running tank.
-     - regulation_strong (starts from the selector's reset state); ``make startup_strong`` (transistor cold
-       start, not in CI) fails: freewheel lasts 7 ns after release, the VO1 half starts at 0.22 A and VO1
-       reaches 1.318 V (design failures)
+     - The selector resets into fast-stop mode and freewheel and holds freewheel for three rising edges
+       after reset, so the coil settles to its freewheel current before the first pulse.
+     - ``make startup_strong`` (transistor cold start, not in CI): VO1 now stays within 1.257 V after release,
+       but VO2 reaches 2.664 V and MN 3.33 V after single-output stops, so it still fails (design failures,
+       pending)
    * - S2
      - At k = 0.05 and 1 kohm the restart cost and the wait for an edge take VO1 below 1.14 V while the pce
        row passes.
@@ -109,6 +110,7 @@ S1 to S4. Runs named "pending" are not built yet and stand in ``signoff/pending`
    * - S4
      - Output comparator offset is neither trimmed nor tested, and the VO2 divider doubles it.
      - serious
-     - A 120 um input pair halved the spread (sigma 1.6 mV at VO1, 4 mV at VO2 with the divider) but does not
-       yet hold 3 mV on 20 samples; no trim is built.
-     - out_comp_threshold bench, rows full_level_vo1 and full_level_vo2 (pending)
+     - Each comparator has a 5-bit offset trim, set by the production trim at 27 C. Trimmed, the upper levels
+       stay within -1.65 to +0.65 mV at VO1 and -2.5 to +1.3 mV at VO2 over supply and temperature, divider
+       mismatch included (20 samples, schematic).
+     - out_trim bench, rows full_level_vo1 and full_level_vo2 on the trimmed levels

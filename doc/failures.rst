@@ -51,7 +51,7 @@ failure. Device evaluation of the kit's PSP and r3_cmc models costs about 11 ms 
 and 70 resistors of the macro, and each switching event of the power stage takes 60 to 250 time points. A
 0.3 us window took 96 s at reltol 1e-4 and 40 s at reltol 1e-3 with trtol 20 (hand runs of regulation_weak at
 tt, schematic), and reltol 1e-3 later stopped the runs outright. The selector was cut from 34 to 14 cells with
-the fast-stop law. Since the faster active-diode chains, which switch cleanly, a run at reltol 1e-4 takes about
+the fast-stop law (20 with the settling register after reset). Since the faster active-diode chains, which switch cleanly, a run at reltol 1e-4 takes about
 8 minutes for regulation_strong, 17 to 20 minutes for regulation_weak and 20 to 27 minutes for pce on one
 thread, with the other cores busy (hand runs at tt, commits a7f602d to 57ebc0f, schematic). The sign-off
 allows each whole-circuit run 40 minutes, and the CI time is printed by each CI run.
@@ -117,7 +117,12 @@ is fail on both outputs and nothing later was seen.
 
 Cause: the reset state holds freewheel only until the next clock edge, which is far too short to empty the
 tank. An output below FULL at release therefore restarts from a running tank, which is the case S1 was meant to
-rule out. Not fixed.
+rule out. Fix, in part: the selector now holds freewheel for three rising edges after reset, so the coil
+current settles to its freewheel value first. The same deck then ran to its end, 56 cycles after release, with
+VO1 at most 1.257 V, but VO2 reached 2.664 V and MN saw 3.33 V (``make startup_strong``, tt, commit 173209e,
+schematic). Both come from single-output stops: with VO2 full, its half is stopped, the coil current drives AC
+to 3.33 V before the guard closes S0X, and the following VO1 half starts at 0.15 A and lifts VO2 with VO1. The
+verdict is still fail.
 
 Before release, outside the judged window, node kmid of ``bias_por`` (between the two 40 um start PMOS) swung to
 -7.4 V from 0.89 to 1.16 us, which put 8.6 V across XMSU1 (same run). This has not been examined.
@@ -176,16 +181,56 @@ time step let both regulation_weak decks through (10.77 % over 100 cycles at tt,
 but a pce deck still stopped at 5.66 us; adding abstol=1e-10, vntol=1e-5 and chgtol=1e-15 took it past that
 point, at about 30 % more run time. Fix: the whole-circuit and start-up decks carry both.
 
-Regulation at tt misses 5 % (transistor attempt on regulation_weak_typical and regulation_strong_typical)
------------------------------------------------------------------------------------------------------------
-Hand runs of the whole-circuit decks at tt (commit 40f85d6, schematic) gave 10.40 % at k = 0.03 up to 81
-cycles (VO1 1.075 to 1.255 V, VO2 2.325 to 2.589 V), 8.45 % at k = 0.08 up to 2.06 us and 8.5 % at k = 0.05
-over 100 cycles. Three causes show in the waveforms. The first active diodes turned on about 7 ns after AC
-crossed the rail, so the tank overshot to -0.3 V and C2 emptied into VO1 at the clamp entry (VO1 rose 80 mV in
-4 ns at k = 0.08). FULL then took about 5 ns, so the stop came 60 to 100 mV late. At k = 0.03 a freewheel
-episode still costs a cycle of restart, which took VO1 to 1.075 V at 1.4 us. The active diodes have since been
-made faster (4.3 to 6.8 ns); the output comparator and the restart are open, and the runs have not been
-repeated with the faster chains.
+Regulation at tt misses 5 % (transistor attempts on regulation_weak_typical and regulation_strong_typical)
+------------------------------------------------------------------------------------------------------------
+Each attempt below is a hand run of the whole-circuit decks at tt (``make typical-BENCH``, schematic). The
+error is the larger deviation of either output from 1.2 V or 2.5 V over the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (commit)
+     - Change
+     - k = 0.03, 1 kohm (%)
+     - k = 0.08, 10 kohm (%)
+     - k = 0.05, 1 kohm (%)
+   * - 1 (40f85d6)
+     - first circuit
+     - 10.40 up to 81 cycles
+     - 8.45 up to 2.06 us
+     - 8.5
+   * - 2 (a7f602d)
+     - active diodes 4.3 to 6.8 ns
+     - 10.77
+     - 9.47
+     - 6.63 (PCE 22.3)
+   * - 3 (57ebc0f)
+     - FULL 2.8 and 3.7 ns, tap selects without a floating node, SCM gate pump, solver settings
+     - 9.06
+     - 7.52
+     - 8.38 (PCE 21.4)
+   * - 4 (3dc40d5)
+     - trimmed FULL comparators, 2.1 and 2.5 ns
+     - 7.05
+     - 6.58
+     - 10.64 (PCE 20.3)
+   * - 5 (3dc40d5 with the light mode of the control law)
+     - one half out of freewheel at light load
+     - not run
+     - 6.7
+     - not run
+
+The causes show in the waveforms. At k = 0.08 every overshoot comes from a VO1 half that starts from a running
+tank: the preceding VO2 half leaves freewheel but does not fill VO2, so the tank is at 0.2 A when MN closes and
+VO1 rises 19 mV/ns. VO1 crosses 1.205 V about 1 ns into the pulse, FULL follows 2 to 3 ns later and MN opens
+1.7 ns after that, which leaves VO1 at 1.28 to 1.31 V. A stop path of 3 ns would hold 1.26 V. The light mode of
+the study, which keeps one half out of freewheel at light load, dropped out in the transistor run: the half
+after a freewheel does not reach VO2, so three rising edges pass without both outputs full and the mode clears.
+At k = 0.03 the loss comes from freewheel episodes entered when both outputs are full. The coil current in
+freewheel crosses zero at the clock edges, so the tank restarts from rest and takes more than a cycle before MN
+conducts again, and VO1 falls to 1.07 to 1.11 V. Releasing freewheel at a peak of the freewheel current, a
+quarter cycle before the edge, would restart the tank with most of its energy; it is not built. Both rows stay
+on the pending list with these figures.
 
 Trim threshold decks stop with "timestep too small"
 ---------------------------------------------------
