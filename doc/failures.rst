@@ -53,8 +53,9 @@ and 70 resistors of the macro, and each switching event of the power stage takes
 tt, schematic), and reltol 1e-3 later stopped the runs outright. The selector was cut from 34 to 14 cells with
 the fast-stop law (20 with the settling register after reset). Since the faster active-diode chains, which switch cleanly, a run at reltol 1e-4 takes about
 8 minutes for regulation_strong, 17 to 20 minutes for regulation_weak and 20 to 27 minutes for pce on one
-thread, with the other cores busy (hand runs at tt, commits a7f602d to 57ebc0f, schematic). The sign-off
-allows each whole-circuit run 40 minutes, and the CI time is printed by each CI run.
+thread, with the other cores busy (hand runs at tt, commits a7f602d to 57ebc0f, schematic). In CI twelve such runs share
+the cores with the other benches and take up to about 40 minutes each, so the sign-off allows each
+whole-circuit run 75 minutes. The CI time is printed by each CI run.
 
 Cold start stalls below the reset release
 -----------------------------------------
