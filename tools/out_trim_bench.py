@@ -5,13 +5,13 @@ trimmed upper levels over supply and temperature, for one mismatch sample.
 Run by signoff as a command bench.  out_comp comes from SIGNOFF_NETLIST and vo2_divider from its
 own schematic netlist, both under the sample's header, so the divider's mismatch is included.
 """
-import glob
 import os
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import trim  # noqa: E402
+from trim_bench import write_spiceinit  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DIVIDER = os.path.join(ROOT, "build", "xschem", "vo2_divider.spice")
@@ -69,17 +69,6 @@ echo "vo2 = $&e2"
 
 def pins(value):
     return " ".join("vdda" if bit else "0" for bit in trim.comparator_bits(value))
-
-
-def write_spiceinit(workdir):
-    """ngspice in the work folder needs the kit's compact models, as signoff's own runs have."""
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    models = sorted(glob.glob(os.path.join(kit, "*.osdi")))
-    if not models:
-        raise trim.TrimError(f"no compact models in {kit}")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi '{path}'" for path in models]
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
 
 
 class Bench:
