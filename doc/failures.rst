@@ -241,7 +241,7 @@ schematic). The bench had rerun a stopped deck over the whole search range and c
 sample 19; a stopped run now fails the sample. Small changes (a capacitor on vlp, gmin, trap, rshunt) only
 moved the stops to other samples. Fix: a 0.5 ns step ceiling in the threshold transient, in place of 4 ns.
 All 20 samples then finished, with trimmed errors of 2.14 to 5.63 mV and ranges of 30.98 to 34.59 mV
-(``signoff sim signoff/hawdor.toml trim --corner tt --samples 20``, commit of this entry, schematic).
+(``signoff sim signoff/hawdor.toml trim --corner tt --samples 20``, commit 12d6ae5, schematic).
 
 Floating stack node over 3.3 V in ad_n
 --------------------------------------

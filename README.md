@@ -17,7 +17,7 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
 
    ad_n, ad_p      common-gate active-diode comparators, trimmed on and off ladders, pre-drivers
    ladder_bias     VREF across rhigh through an OTA loop, ladder current
-   out_comp x2     FULL and RES levels of VO1, and of VO2 through vo2_divider
+   out_comp x2     FULL level of VO1, and of VO2 through vo2_divider, each with a 5-bit offset trim
    guard           AC past a rail by 0.4 V
    bias_por        beta multiplier, power-on reset, over-voltage freewheel
    scm_pump        two-stage pump from AC onto the SCM gate until reset release
@@ -28,29 +28,36 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
 
 ## Results
 
-Figures are schematic unless marked model. Block figures come from `signoff sim signoff/hawdor.toml BENCH
---corner CORNER` on this tree; the whole-circuit figures come from `make typical-BENCH`, a hand run at tt of the
-same decks at commit 40f85d6, which still had the first active-diode chains (7 to 9.5 ns). CI runs every bench at every corner but stops each whole-circuit run at 20 minutes, which is shorter
-than a run, so those rows stand in `signoff/pending`. Nothing is extracted yet.
+All figures are schematic unless marked model; nothing is extracted yet. They come from the sign-off run of
+commit 173209e (`signoff run signoff/hawdor.toml` in CI, 2449 s with whole-circuit runs limited to 40 minutes),
+which holds the circuit of this tree. Rows not met stand in `signoff/pending` with their reasons.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Source |
-|---|---|---|---|---|---|---|
-| regulation_weak (error %) | 5 | 10.40 up to 11.91 us (81 cycles), where the run stopped with "timestep too small" | not run | not run | not run | make typical-regulation_weak |
-| regulation_strong (error %) | 5 | 8.45 up to 2.06 us, where the run stopped with "timestep too small" | not run | not run | not run | make typical-regulation_strong |
-| stress_weak / stress_strong (V) | 3.3 | 3.33 / 3.33 over the same partial runs (3.36 in the pce run), on a logic PMOS of ad_n | not run | not run | not run | same runs |
-| pce (%) | 70 | 49.3 (error 8.5 %, guard events 0) | not run | not run | not run | make typical-pce |
-| controller_current (uA) | 180 | 71.8 | | | | make typical-pce |
-| delay_n / delay_p (ns) | 8 at slow_cold | 5.48 / 4.34 | 6.37 / 4.91 | 6.81 / 5.96 | 4.58 / 3.93 | ad_delay |
-| trim_error / trim_range (mV) | 6 / 30 | 2.14 to 5.63 / 30.98 to 34.59 (20 samples; untrimmed 2.6 to 20.9) | | | | trim, 20 samples at tt |
-| bias_startup (us) | 5 | 0 | 0 | 0 | 0 | bias_startup |
-| ladder_loop_stability (deg) | 45 | 79.4 | 98.1 | 75.7 | 65.4 | ladder_loop |
-| guard_delay (ns) | 3 at slow_cold | 2.06 | 2.78 | 2.59 | 1.25 | guard_delay |
-| shift_up_delay / shift_down_delay (ns) | 3 | 1.12 / 0.85 | 1.45 / 1.09 | 1.51 / 1.11 | 0.93 / 0.73 | shift_delay |
-| full_delay (ns) | 3 | 5.69 (worst of 20 samples) | | | | out_comp_threshold |
-| full_level_vo1 (mV) | +-3 | -2.2 to 3.7 (20 samples) | | | | out_comp_threshold |
-| full_level_vo2 (mV at VO2) | +-6 | -3.8 to 13.9 (20 samples) | | | | out_comp_threshold |
-| settle, model_agreement | 50 us, 3 points | not built | | | | |
-| logic rows | | not built | | | | |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| regulation_weak (error %) | 5 | 6.80 | run stops at 2.80 us | 8.94 | 6.99 |
+| regulation_strong (error %) | 5 | 6.72 | run stops at 11.36 us | 7.50 | 6.48 |
+| stress_weak (V) | 3.3 | 3.14 | run stops | 3.09 | 3.09 |
+| stress_strong (V) | 3.3 | 3.15 | run stops | 3.17 | 3.09 |
+| pce (%) | 70 | 37.2 | 23.3 | 20.2 | run stops at 3.86 us |
+| pce_regulation (error % in the pce run) | 5 | 10.7 | 15.1 | 9.1 | run stops |
+| guard events (regulation weak / strong / pce) | | 0 / 2 / 54 | - / - / 75 | 0 / 6 / 96 | 2 / 7 / - |
+| controller_current (uA) | 180 | 121.3 | | | |
+| delay_n / delay_p (ns) | 8 at slow_cold | | 6.28 / 4.91 | | |
+| trim_error / trim_range (mV, 20 samples) | 6 / 30 | 2.14 to 5.63 / 30.98 to 34.59 | | | |
+| full_level_vo1 / full_level_vo2 trimmed (mV, 20 samples) | 3 / 6 | -1.65 to 0.65 / -2.5 to 1.3 | | | |
+| full_delay (ns) | 3 | | | 2.91 (worst corner) | |
+| bias_startup (us) | 5 | 0 | 0 | 0 | 0 |
+| ladder_loop_stability (deg) | 45 | | | | 65.4 (worst corner) |
+| guard_delay (ns) | 3 at slow_cold | | 2.78 | | |
+| shift_up_delay / shift_down_delay (ns, worst corner) | 3 | | | 1.51 / 1.11 | |
+| settle, model_agreement | 50 us, 3 points | not built | | | |
+| logic rows | | not built | | | |
+
+The typical regulation rows (regulation_weak_typical 6.80 %, regulation_strong_typical 6.72 %) are missed after
+four and five recorded attempts and the typical stress rows (3.14 V and 3.15 V) are met; the attempts are in
+`doc/failures.rst`. The transistor cold starts are hand runs outside CI: at k = 0.05 and 1 kohm reset is
+released at 3.95 us (`make startup`), and at k = 0.08 and 10 kohm the judged run fails on VO2 (2.664 V) and on
+MN stress (3.33 V) after release (`make startup_strong`).
 
 The ladder_loop bench breaks the loop at the probe resistor in front of the amplifier's input, not at its
 output as the row's wording says: breaking at the output node, which drives a Miller-loaded gate, gave a phase
