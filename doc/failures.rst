@@ -182,6 +182,11 @@ time step let both regulation_weak decks through (10.77 % over 100 cycles at tt,
 but a pce deck still stopped at 5.66 us; adding abstol=1e-10, vntol=1e-5 and chgtol=1e-15 took it past that
 point, at about 30 % more run time. Fix: the whole-circuit and start-up decks carry both.
 
+Three decks still stop in the sign-off run of commit 173209e: regulation_weak at slow_cold at 2.80 us,
+regulation_strong at slow_cold at 11.36 us and pce at fast_hot at 3.86 us. A 0.2 ns ceiling, or gmin raised
+to 1e-11, took the weak slow_cold deck past 2.80 us to 4 us (hand runs of that deck, stopped at 4 us); neither
+was run to the end or on the other decks, so neither is adopted yet.
+
 Regulation at tt misses 5 % (transistor attempts on regulation_weak_typical and regulation_strong_typical)
 ------------------------------------------------------------------------------------------------------------
 Each attempt below is a hand run of the whole-circuit decks at tt (``make typical-BENCH``, schematic). The
