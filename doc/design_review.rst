@@ -114,3 +114,108 @@ S1 to S4. Runs named "pending" are not built yet and stand in ``signoff/pending`
        stay within -1.65 to +0.65 mV at VO1 and -2.5 to +1.3 mV at VO2 over supply and temperature, divider
        mismatch included (20 samples, schematic).
      - out_trim bench, rows full_level_vo1 and full_level_vo2 on the trimmed levels
+
+The first circuit was then run and read as netlists, and the control law was studied again in behavioural
+models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from a review of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - ``bias_por`` compared taps of VDDA with its own NMOS threshold, so at slow_cold reset was released at
+       VO2 2.35 V and the over-voltage freewheel tripped at 2.91 V, which puts 3.6 V on MN and MP before
+       release.
+     - serious
+     - Both levels are rhigh divider ratios compared with VREF.
+     - bias_por_levels bench and its rows at every corner; start-up runs judged from t = 0
+   * - N2
+     - A node between two start PMOS of ``bias_por`` floated while VDDA was low and reached -7.4 V in the
+       k = 0.08 cold start, and start-up stress was judged only after reset release.
+     - blocking
+     - One long start device, no floating node; the start-up judge takes stress on every device from t = 0.
+     - ``make startup`` and ``make startup_strong`` with stress from t = 0
+   * - N3
+     - The isolated-well junctions of S0X and SCM (about 13 and 17 pF) were left out of the simulated netlist,
+       and their bodies followed AC through switches with a 3 ns time constant.
+     - serious
+     - A stand-in of linear capacitors and plain diodes in ``power_stage``, body switches sized for the AC
+       edges.
+     - whole-circuit runs, loss lines of the pce run
+   * - N4
+     - FULL plus the driver chain took 3.7 to 4.7 ns at tt, which leaves VO1 near 1.29 V at k = 0.08, and no
+       row held the stop path.
+     - serious
+     - A stop_path bench from the FULL crossing to S0X carrying 90 % of the coil current, with a row of the
+       project's own.
+     - stop_path at every corner
+   * - N5
+     - bias_startup clamped its figure to 0 and would pass a beta multiplier settled on leakage.
+     - serious
+     - The bench bounds the unit currents and adds a 100 ns ramp and a ramp with 6.78 MHz ripple.
+     - bias_startup and its current rows at every corner
+   * - N6
+     - The whole-circuit decks held every trim at a fixed untrimmed code.
+     - minor
+     - Decks tie the trims to the production codes of each corner's part at 27 C.
+     - regulation and pce decks
+   * - L1
+     - At 10 nF and 1 kohm a whole half delivers 150 to 470 mV into a 120 mV window, so every delivery must be
+       cut, and each cut costs an event. The lowest loss of any law is then about 6 mW against 7.7 mW
+       delivered, about 56 % PCE at tt.
+     - blocking for PCE
+     - None at the specified point. PCE is maximised under regulation with parking in place of C2 discharge,
+       and the 70 % row stays pending with its attempts and the loss-floor analysis.
+     - pce and its loss lines, ``doc/loss_floor.rst``
+   * - L2
+     - A park of a cycle or more lets the coil current decay, and the restart comes 1 to 2 cycles late
+       (VO1 1.00 to 1.07 V at 1 kohm in the model).
+     - serious
+     - At heavy load the tank keeps running, with short parks and releases that end in a bounded tail.
+     - regulation_weak at every corner
+   * - L3
+     - At k = 0.08 any restart enters its clamp at 170 to 250 mA, so 3.5 ns of stop path leaves about 100 mV
+       of overshoot.
+     - serious
+     - A stop path near 3 ns at k = 0.08, and no conduction from a running tank at light load.
+     - regulation_strong at every corner, stop_path
+   * - P1
+     - The stop path ends when S0X takes the coil current, not at the diode's gate, because the body diode
+       delivers through the dead time.
+     - serious
+     - stop_ns is counted to S0X carrying 90 % of the coil current, interlock included.
+     - stop_path, regulation_strong, stress rows
+   * - P2
+     - A park leaves 1.2 to 1.3 V across SCM, above the start devices' 0.6 V, so C2 drains through them.
+     - serious
+     - The start devices are switched off at reset release.
+     - loss lines of the pce run
+   * - P3
+     - Three cycles of forced freewheel after reset release take VO2 from 2.2 V to 1.97 V at 1 kohm, below its
+       own release level.
+     - serious
+     - The release sequence serves an output below its lower level within a cycle, and still starts no
+       delivery from a running tank at k = 0.08.
+     - release bench at every corner, ``make startup_strong``
+   * - P4
+     - The interlock kept S0X off while ``scm_pump`` held SCM on, so the over-voltage freewheel could not act
+       before release.
+     - blocking
+     - The over-voltage request stops the pump, waits for SCM to be sensed off, then closes S0X.
+     - start-up runs with stress from t = 0, release bench
+   * - P5
+     - The block budgets added to 201 uA against the 180 uA row.
+     - serious
+     - Re-budgeted to 162 uA from the first circuit's blocks, and each block bench prints its own supply
+       current at tt.
+     - controller_current, block benches
+   * - P6
+     - No bench changed load or mode within a run.
+     - minor
+     - A load_step bench at k = 0.08 with both loads stepped between 10 kohm and 1 kohm.
+     - load_step at every corner
