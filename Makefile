@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists clean
 
-all: netlists selector
+all: netlists selector layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,21 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
 -include synth/*.mk
+
+# drawn core: magic script, then the rhigh marker layers that magic leaves out
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout
+
+layout: build/layout/ad_p.gds
+
+build/layout/ad_p.gds: layout/ad_p.tcl layout/rhigh_layers.py
+	@mkdir -p $(dir $@)
+	rm -f build/layout/ad_p_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ad_p.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	  test -s build/layout/ad_p_magic.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/rhigh_layers.py build/layout/ad_p_magic.gds $@
 
 clean:
 	rm -rf build spec
