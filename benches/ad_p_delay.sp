@@ -4,7 +4,6 @@ ad_p_delay: MP active-diode decision and driver delay into the MP gate
 vdda vdda 0 {vdd}
 vdrv vdrv 0 {vdd}
 vo2 vo2 0 {vdd}
-vo1 vo1 0 {vdd_logic}
 rmid1 vdda mid 100k
 rmid2 mid 0 100k
 
@@ -40,9 +39,14 @@ vin ins 0 dc 0 pwl(0 -1.0 20n -1.0 40n -0.06 300n -0.06 318n 0.12 420n 0.12 438n
 eac acs vo2 ins 0 1
 rac acs ac 10
 
-* chain at code 7, driving the power stage whose MP gate is the load
+* chain at code 7
 xp ac vo2 0 vdda vdrv vlp vln vbn vbp en blk full fast 0 vdda vdda vdda 0 vdda vdda vdda drv on ad_p
-xs vo2 vo1 vo1 vo2 0 vdrv vdrv drv vdrv gnx gp gfx vdrv power_stage
+
+* load: the final MP driver stage and MP of power_stage, copied here because power_stage is not drawn;
+* MP's drain sits on VO2 as in ad_delay
+xmpp gp drv vdrv vdrv sg13_hv_pmos w=600u l=0.45u ng=60 m=1
+xmpn gp drv 0 0 sg13_hv_nmos w=300u l=0.45u ng=30 m=1
+xmp vo2 gp vo2 vo2 sg13_hv_pmos w=5000u l=0.45u ng=500 m=1
 
 .option method=gear reltol=1e-4
 .save v(ac) v(vo2) v(gp) v(mid) v(xp.cmp) v(xp.x) v(ins)
