@@ -24,9 +24,13 @@ build/xschem/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: layout
+.PHONY: layout picture
 
 layout: build/layout/ad_p.gds
+
+# committed picture for the layout document
+picture: build/layout/ad_p.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp doc/ad_p_layout.png
 
 build/layout/ad_p.gds: layout/ad_p.tcl layout/rhigh_layers.py
 	@mkdir -p $(dir $@)
