@@ -270,8 +270,8 @@ the path after a single stop.
 Drawn core too slow with risers at the cell edge
 ------------------------------------------------
 The first floorplan of ``ad_p`` joined every net that meets in more than one routing channel by a Metal4 riser
-right of all rows, so each such net had trunks running across the whole cell. Every signal net carried 70 to
-100 fF of wiring, and delay_p read 15.37 ns at slow_cold against 8 ns (``signoff sim signoff/ad_p.toml
+right of all rows, so each such net had trunks running across the whole cell. The signal nets carried 55 to
+165 fF of wiring, and delay_p read 15.37 ns at slow_cold against 8 ns (``signoff sim signoff/ad_p.toml
 ad_p_delay --corner slow_cold``, extracted, on a draft of ``layout/ad_p.tcl`` that was not committed). Fix:
 each riser sits as near the middle of its net as a free column allows, and the pmos row is ordered so that the
 comparator, its logic and its nmos partners lie close together. The signal nets then carry 5 to 85 fF, the
