@@ -1,19 +1,15 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ad_p.tcl
-#
-# Rows from the top: pmos, nmos, rhigh strings, mim caps. Every terminal drops on metal2 (caps rise on
-# metal4) into the routing channel below its row, where each net has one metal3 trunk. Nets that meet
-# in more than one channel are joined by metal4 risers right of the rows.
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out build/layout
 file mkdir $out
 cellname rename (UNNAMED) ad_p
 load ad_p
 snap internal
 
-proc g {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
-proc r {type x1 y1 x2 y2} {
+proc micron {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
+proc rect {type x1 y1 x2 y2} {
     if {$::dry} return
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
+    box values [micron $x1] [micron $y1] [micron $x2] [micron $y2]
     paint $type
 }
 proc pin {channel net x y {side top}} { lappend ::pins [list $channel $net $x $y $side] }
@@ -23,36 +19,36 @@ proc mos {kind w l nf drain gate source} {
     set x $::cursor
     set y $::base
     set pitch [expr {$l + 0.38}]
-    set c0 [expr {$x + 0.75}]
-    set last [expr {$c0 + $nf * $pitch}]
+    set first [expr {$x + 0.75}]
+    set last [expr {$first + $nf * $pitch}]
     set top [expr {$y + $w}]
-    r hv${kind}diff [expr {$c0 - 0.15}] $y [expr {$last + 0.15}] $top
+    rect hv${kind}diff [expr {$first - 0.15}] $y [expr {$last + 0.15}] $top
     for {set i 0} {$i < $nf} {incr i} {
-        set left [expr {$c0 + 0.19 + $i * $pitch}]
+        set left [expr {$first + 0.19 + $i * $pitch}]
         set right [expr {$left + $l}]
-        r hv${kind}mos $left $y $right $top
-        r poly $left [expr {$y - 0.18}] $right $y
-        r poly $left $top $right [expr {$top + 0.37}]
-        r pc [expr {$left + 0.07}] [expr {$top + 0.14}] [expr {$right - 0.07}] [expr {$top + 0.30}]
+        rect hv${kind}mos $left $y $right $top
+        rect poly $left [expr {$y - 0.18}] $right $y
+        rect poly $left $top $right [expr {$top + 0.37}]
+        rect pc [expr {$left + 0.07}] [expr {$top + 0.14}] [expr {$right - 0.07}] [expr {$top + 0.30}]
     }
     for {set i 0} {$i <= $nf} {incr i} {
-        set c [expr {$c0 + $i * $pitch}]
-        r hv${kind}dc [expr {$c - 0.08}] [expr {$y + 0.07}] [expr {$c + 0.08}] [expr {$top - 0.07}]
-        r m1 [expr {$c - 0.15}] [expr {$y + 0.07}] [expr {$c + 0.15}] [expr {$top - 0.07}]
-        r m2 [expr {$c - 0.1}] [expr {$y + 0.03}] [expr {$c + 0.1}] [expr {$top - 0.03}]
-        r via1 [expr {$c - 0.1}] [expr {$y + 0.075}] [expr {$c + 0.1}] [expr {$top - 0.075}]
+        set c [expr {$first + $i * $pitch}]
+        rect hv${kind}dc [expr {$c - 0.08}] [expr {$y + 0.07}] [expr {$c + 0.08}] [expr {$top - 0.07}]
+        rect m1 [expr {$c - 0.15}] [expr {$y + 0.07}] [expr {$c + 0.15}] [expr {$top - 0.07}]
+        rect m2 [expr {$c - 0.1}] [expr {$y + 0.03}] [expr {$c + 0.1}] [expr {$top - 0.03}]
+        rect via1 [expr {$c - 0.1}] [expr {$y + 0.075}] [expr {$c + 0.1}] [expr {$top - 0.075}]
         pin $::channel [expr {$i % 2 ? $drain : $source}] $c [expr {$y + 0.1}]
     }
     set stub [expr {$x + 0.15}]
-    r m1 [expr {$stub - 0.15}] [expr {$top + 0.14}] $right [expr {$top + 0.40}]
-    r m2 [expr {$stub - 0.1}] [expr {$top + 0.125}] [expr {$stub + 0.1}] [expr {$top + 0.415}]
-    r via1 [expr {$stub - 0.1}] [expr {$top + 0.17}] [expr {$stub + 0.1}] [expr {$top + 0.37}]
+    rect m1 [expr {$stub - 0.15}] [expr {$top + 0.14}] $right [expr {$top + 0.40}]
+    rect m2 [expr {$stub - 0.1}] [expr {$top + 0.125}] [expr {$stub + 0.1}] [expr {$top + 0.415}]
+    rect via1 [expr {$stub - 0.1}] [expr {$top + 0.17}] [expr {$stub + 0.1}] [expr {$top + 0.37}]
     pin $::channel $gate $stub [expr {$top + 0.17}]
     set ::cursor [expr {$last + 0.75}]
     set ::height [expr {max($::height, $w)}]
 }
 
-# tap: body contact strip under a group, with its well for pmos
+# group: devices on one body net, over their tap strip, in their own well for pmos
 proc group {kind net devices} {
     set x0 $::cursor
     set ::cursor [expr {$x0 + 1.0}]
@@ -63,20 +59,20 @@ proc group {kind net devices} {
     set y $::base
     set diff [expr {$kind eq "p" ? "hvnsd" : "hvpsd"}]
     set cont [expr {$kind eq "p" ? "hvnsc" : "hvpsc"}]
-    r $diff $x0 [expr {$y - 2.0}] $x1 [expr {$y - 1.0}]
-    r $cont [expr {$x0 + 0.15}] [expr {$y - 1.58}] [expr {$x1 - 0.15}] [expr {$y - 1.42}]
-    r m1 [expr {$x0 + 0.1}] [expr {$y - 1.65}] [expr {$x1 - 0.1}] [expr {$y - 1.35}]
-    r m2 [expr {$x0 + 0.2}] [expr {$y - 1.645}] [expr {$x0 + 0.4}] [expr {$y - 1.355}]
-    r via1 [expr {$x0 + 0.2}] [expr {$y - 1.6}] [expr {$x0 + 0.4}] [expr {$y - 1.4}]
+    rect $diff $x0 [expr {$y - 2.0}] $x1 [expr {$y - 1.0}]
+    rect $cont [expr {$x0 + 0.15}] [expr {$y - 1.58}] [expr {$x1 - 0.15}] [expr {$y - 1.42}]
+    rect m1 [expr {$x0 + 0.1}] [expr {$y - 1.65}] [expr {$x1 - 0.1}] [expr {$y - 1.35}]
+    rect m2 [expr {$x0 + 0.2}] [expr {$y - 1.645}] [expr {$x0 + 0.4}] [expr {$y - 1.355}]
+    rect via1 [expr {$x0 + 0.2}] [expr {$y - 1.6}] [expr {$x0 + 0.4}] [expr {$y - 1.4}]
     pin $::channel $net [expr {$x0 + 0.3}] [expr {$y - 1.6}]
     if {$kind eq "p"} {
-        r nwell [expr {$x0 - 0.65}] [expr {$y - 2.65}] [expr {$x1 + 0.65}] [expr {$y + $::height + 0.65}]
+        rect nwell [expr {$x0 - 0.65}] [expr {$y - 2.65}] [expr {$x1 + 0.65}] [expr {$y + $::height + 0.65}]
     }
     set ::cursor [expr {$::cursor + 3.5}]
 }
 
 # rhigh string: unit segments side by side, joined alternately at the bottom and top heads
-proc string_of {net0 pieces} {
+proc resistor_string {net0 pieces} {
     set node 0
     set x [expr {$::cursor + 1.0}]
     set nets [list $net0]
@@ -101,10 +97,10 @@ proc string_of {net0 pieces} {
         }
         set left [expr {$k > 0 ? $x - 1.48 : $x - 0.15}]
         set right [expr {$k < [llength $lengths] ? $x + 1.48 : $x + 0.15}]
-        r m1 $left $y $right $high
+        rect m1 $left $y $right $high
         if {[lindex $nets $k] ne ""} {
-            r m2 [expr {$x - 0.1}] [expr {$y + 0.0}] [expr {$x + 0.1}] [expr {$y + 0.29}]
-            r via1 [expr {$x - 0.1}] [expr {$y + 0.045}] [expr {$x + 0.1}] [expr {$y + 0.245}]
+            rect m2 [expr {$x - 0.1}] [expr {$y + 0.0}] [expr {$x + 0.1}] [expr {$y + 0.29}]
+            rect via1 [expr {$x - 0.1}] [expr {$y + 0.045}] [expr {$x + 0.1}] [expr {$y + 0.245}]
             pin $::channel [lindex $nets $k] $x [expr {$y + 0.045}]
         }
         set x [expr {$x + 2.0}]
@@ -113,14 +109,14 @@ proc string_of {net0 pieces} {
 }
 proc segment {x length} {
     set y $::base
-    r xpolyres [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$y + $length}]
+    rect xpolyres [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$y + $length}]
     foreach {bottom top} [list [expr {$y - 0.43}] $y [expr {$y + $length}] [expr {$y + $length + 0.43}]] {
-        r poly [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
+        rect poly [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
     }
-    r pc [expr {$x - 0.43}] [expr {$y - 0.36}] [expr {$x + 0.43}] [expr {$y - 0.2}]
-    r pc [expr {$x - 0.43}] [expr {$y + $length + 0.2}] [expr {$x + 0.43}] [expr {$y + $length + 0.36}]
-    r m1 [expr {$x - 0.48}] [expr {$y - 0.385}] [expr {$x + 0.48}] [expr {$y - 0.095}]
-    r m1 [expr {$x - 0.48}] [expr {$y + $length + 0.095}] [expr {$x + 0.48}] [expr {$y + $length + 0.385}]
+    rect pc [expr {$x - 0.43}] [expr {$y - 0.36}] [expr {$x + 0.43}] [expr {$y - 0.2}]
+    rect pc [expr {$x - 0.43}] [expr {$y + $length + 0.2}] [expr {$x + 0.43}] [expr {$y + $length + 0.36}]
+    rect m1 [expr {$x - 0.48}] [expr {$y - 0.385}] [expr {$x + 0.48}] [expr {$y - 0.095}]
+    rect m1 [expr {$x - 0.48}] [expr {$y + $length + 0.095}] [expr {$x + 0.48}] [expr {$y + $length + 0.385}]
     set ::height [expr {max($::height, $length)}]
 }
 
@@ -128,9 +124,9 @@ proc segment {x length} {
 proc dummy_segment {length} {
     set x [expr {$::cursor + 1.0}]
     segment $x $length
-    r m1 [expr {$x - 0.48}] [expr {$::base - 0.385}] [expr {$x - 0.2}] [expr {$::base + $length + 0.385}]
-    r m2 [expr {$x - 0.1}] [expr {$::base - 0.385}] [expr {$x + 0.1}] [expr {$::base - 0.095}]
-    r via1 [expr {$x - 0.1}] [expr {$::base - 0.34}] [expr {$x + 0.1}] [expr {$::base - 0.14}]
+    rect m1 [expr {$x - 0.48}] [expr {$::base - 0.385}] [expr {$x - 0.2}] [expr {$::base + $length + 0.385}]
+    rect m2 [expr {$x - 0.1}] [expr {$::base - 0.385}] [expr {$x + 0.1}] [expr {$::base - 0.095}]
+    rect via1 [expr {$x - 0.1}] [expr {$::base - 0.34}] [expr {$x + 0.1}] [expr {$::base - 0.14}]
     pin $::channel VSS $x [expr {$::base - 0.34}]
     set ::cursor [expr {$x + 1.0}]
 }
@@ -140,27 +136,28 @@ proc cap {size net} {
     set x [expr {$::cursor + 0.6}]
     set y $::base
     set side [expr {$size + 1.2}]
-    r m5 $x [expr {$y - $side}] [expr {$x + $side}] $y
-    r mimcap [expr {$x + 0.6}] [expr {$y - $side + 0.6}] [expr {$x + $side - 0.6}] [expr {$y - 0.6}]
-    r mimcc [expr {$x + 0.8}] [expr {$y - $side + 0.8}] [expr {$x + $side - 0.8}] [expr {$y - 0.8}]
-    r m6 [expr {$x + 0.8}] [expr {$y - $side + 0.8}] [expr {$x + $side - 0.8}] [expr {$y - 0.8}]
+    rect m5 $x [expr {$y - $side}] [expr {$x + $side}] $y
+    rect mimcap [expr {$x + 0.6}] [expr {$y - $side + 0.6}] [expr {$x + $side - 0.6}] [expr {$y - 0.6}]
+    rect mimcc [expr {$x + 0.8}] [expr {$y - $side + 0.8}] [expr {$x + $side - 0.8}] [expr {$y - 0.8}]
+    rect m6 [expr {$x + 0.8}] [expr {$y - $side + 0.8}] [expr {$x + $side - 0.8}] [expr {$y - 0.8}]
     set mid [expr {$x + $side / 2}]
-    r m6 [expr {$mid - 1.0}] [expr {$y - 2.0}] [expr {$mid + 1.0}] [expr {$y + 3.2}]
-    r m5 [expr {$mid - 0.6}] [expr {$y + 1.4}] [expr {$mid + 0.6}] [expr {$y + 2.6}]
-    r via5 [expr {$mid - 0.4}] [expr {$y + 1.6}] [expr {$mid + 0.4}] [expr {$y + 2.4}]
-    r via4 [expr {$mid - 0.1}] [expr {$y + 1.9}] [expr {$mid + 0.1}] [expr {$y + 2.1}]
-    r m4 [expr {$mid - 0.1}] [expr {$y + 1.855}] [expr {$mid + 0.1}] [expr {$y + 2.145}]
+    rect m6 [expr {$mid - 1.0}] [expr {$y - 2.0}] [expr {$mid + 1.0}] [expr {$y + 3.2}]
+    rect m5 [expr {$mid - 0.6}] [expr {$y + 1.4}] [expr {$mid + 0.6}] [expr {$y + 2.6}]
+    rect via5 [expr {$mid - 0.4}] [expr {$y + 1.6}] [expr {$mid + 0.4}] [expr {$y + 2.4}]
+    rect via4 [expr {$mid - 0.1}] [expr {$y + 1.9}] [expr {$mid + 0.1}] [expr {$y + 2.1}]
+    rect m4 [expr {$mid - 0.1}] [expr {$y + 1.855}] [expr {$mid + 0.1}] [expr {$y + 2.145}]
     pin $::channel $net $mid [expr {$y + 2.145}] bottom
-    r m5 [expr {$x - 1.2}] [expr {$y - $side}] $x [expr {$y - 1.0}]
+    rect m5 [expr {$x - 1.2}] [expr {$y - $side}] $x [expr {$y - 1.0}]
     if {$net eq "g2"} {
-        r via4 [expr {$x + 0.2}] [expr {$y - 0.5}] [expr {$x + 0.4}] [expr {$y - 0.3}]
-        r m4 [expr {$x + 0.2}] [expr {$y - 0.545}] [expr {$x + 0.4}] [expr {$y - 0.255}]
+        rect via4 [expr {$x + 0.2}] [expr {$y - 0.5}] [expr {$x + 0.4}] [expr {$y - 0.3}]
+        rect m4 [expr {$x + 0.2}] [expr {$y - 0.545}] [expr {$x + 0.4}] [expr {$y - 0.255}]
         pin $::channel VSS [expr {$x + 0.3}] [expr {$y - 0.255}] bottom
     }
     set ::cursor [expr {$x + $side + 0.6}]
 }
 
-# channels and risers
+# every terminal drops on metal2 (caps rise on metal4) into the channel below its row, where each net has
+# one metal3 trunk; nets that meet in more than one channel are joined by metal4 risers
 proc route {tops} {
     set nets {}
     foreach p $::pins {
@@ -209,16 +206,16 @@ proc route {tops} {
         lassign [split $key ,] channel net
         lassign $track t x1 x2
         set y [expr {[dict get $tops $channel] - 0.6 * $t}]
-        r m3 [expr {$x1 - 0.145}] [expr {$y - 0.1}] [expr {$x2 + 0.145}] [expr {$y + 0.1}]
+        rect m3 [expr {$x1 - 0.145}] [expr {$y - 0.1}] [expr {$x2 + 0.145}] [expr {$y + 0.1}]
         if {[lsearch $::ports $net] >= 0 && ![info exists labelled($net)]} {
-            box [g $x1] [g [expr {$y - 0.1}]] [g [expr {$x1 + 0.2}]] [g [expr {$y + 0.1}]]
+            box [micron $x1] [micron [expr {$y - 0.1}]] [micron [expr {$x1 + 0.2}]] [micron [expr {$y + 0.1}]]
             label $net c metal3
             port make
             set labelled($net) 1
         }
         if {[dict exists $risers $net]} {
             set x [dict get $risers $net]
-            r via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
             dict lappend riser_ys $net $y
         }
     }
@@ -226,25 +223,25 @@ proc route {tops} {
     set x [expr {$::right + 2.0}]
     foreach net $::ports {
         if {[info exists labelled($net)]} continue
-        r m3 $x 0 [expr {$x + 0.6}] 0.6
-        box [g $x] 0 [g [expr {$x + 0.6}]] [g 0.6]
+        rect m3 $x 0 [expr {$x + 0.6}] 0.6
+        box [micron $x] 0 [micron [expr {$x + 0.6}]] [micron 0.6]
         label $net c metal3
         port make
         set x [expr {$x + 1.2}]
     }
     dict for {net ys} $riser_ys {
         set x [dict get $risers $net]
-        r m4 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
+        rect m4 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
     }
     foreach p $::pins {
         lassign $p channel net x y side
         set yt [expr {[dict get $tops $channel] - 0.6 * [lindex [dict get $tracks $channel,$net] 0]}]
         if {$side eq "top"} {
-            r m2 [expr {$x - 0.1}] [expr {$yt - 0.145}] [expr {$x + 0.1}] $y
-            r via2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+            rect m2 [expr {$x - 0.1}] [expr {$yt - 0.145}] [expr {$x + 0.1}] $y
+            rect via2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
         } else {
-            r m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$yt + 0.145}]
-            r via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+            rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$yt + 0.145}]
+            rect via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
         }
     }
 }
@@ -388,10 +385,10 @@ proc draw {tops bases} {
     set ::cursor 0
     set ::height 0
     dummy_segment 2.55
-    string_of t2 {12 2.47 f}
-    string_of tstop {27 2.525 f}
-    string_of ton {1 2.55 on_r0 2 2.55 on_r1 4 2.55 on_r2 8 2.55 on_r3 8 2.385 f}
-    string_of toff {1 2.55 off_r0 2 2.55 off_r1 4 2.55 off_r2 8 2.55 off_r3 1 2.255 f}
+    resistor_string t2 {12 2.47 f}
+    resistor_string tstop {27 2.525 f}
+    resistor_string ton {1 2.55 on_r0 2 2.55 on_r1 4 2.55 on_r2 8 2.55 on_r3 8 2.385 f}
+    resistor_string toff {1 2.55 off_r0 2 2.55 off_r1 4 2.55 off_r2 8 2.55 off_r3 1 2.255 f}
     dummy_segment 2.55
     set ::right [expr {max($::right, $::cursor)}]
 
