@@ -30,9 +30,9 @@ The cell is placed in four rows, from the top:
    * - mim
      - the five MIM capacitors, whose bottom plates are joined on Metal5 and tied to VSS
 
-Each row has its body tie strip under it: an n+ tap 1 um wide inside each well, and a p+ substrate strip
-under the nmos row. The substrate has one ground, VSS, which also takes the rhigh bodies and the MIM bottom
-plates.
+Each transistor row has its body tie strip under it: an n+ tap 1 um wide inside each well, and a p+ substrate
+strip under the nmos row. The substrate has one ground, VSS, which also takes the rhigh bodies and the MIM
+bottom plates.
 
 Below each row runs its routing channel. Every source, drain, gate and tap drops on Metal2 into the
 channel, where each net has one Metal3 trunk on a 0.6 um track pitch. The MIM top plates are raised on
