@@ -99,7 +99,7 @@ colours.
 Sign-off state
 --------------
 ``signoff/ad_p.toml`` (kind analog) includes the locked ``signoff/ad_p.limits.toml`` and judges delay_p on
-the extracted netlist. The results below come from ``signoff run signoff/ad_p.toml`` at commit 1ebdeab,
+the extracted netlist. The results below come from ``signoff run signoff/ad_p.toml`` at commit 8d71bbf,
 with capacitance-only extraction.
 
 .. list-table::
@@ -122,7 +122,9 @@ with capacitance-only extraction.
 
 In the whole-circuit configuration, ``signoff sim signoff/hawdor.toml ad_delay --corner slow_cold`` gave a
 delay_p of 4.91 ns on the schematic at commit e2f1e68 (before the strings were split) and 6.15 ns with the
-extracted ``ad_p`` at commit 1ebdeab.
+extracted ``ad_p`` at commit 1ebdeab. The trim bench with the extracted ``ad_p``, ``signoff sim -j 2 --samples
+2 signoff/hawdor.toml trim --corner tt`` at commit 36061e4, gave a trimmed error of 2.3 and 5.2 mV and a trim
+range of 33.0 and 34.6 mV on its two mismatch samples. The 20-sample run of that row was not made.
 
 The delay bench, ``benches/ad_p_delay.sp``, follows ``benches/ad_delay.sp``: thresholds from a DC sweep
 and a slow ramp, then the input crosses each threshold at 10 mV/ns through 10 ohm, and the delay runs to
