@@ -276,3 +276,10 @@ ad_p_delay --corner slow_cold``, extracted, on a draft of ``layout/ad_p.tcl`` th
 each riser sits as near the middle of its net as a free column allows, and the pmos row is ordered so that the
 comparator, its logic and its nmos partners lie close together. The signal nets then carry 5 to 85 fF, the
 most on the driver nets d4 and DRV, and delay_p reads 6.00 ns (same command, commit 1ebdeab).
+
+Delay bench of the drawn core stops on the schematic
+----------------------------------------------------
+``signoff sim signoff/ad_p.toml ad_p_delay --corner slow_cold --schematic`` stops with "timestep too small" at
+626 ns, in the slow ramp that finds the off threshold (commit 788d1ff, schematic). The same bench on the
+extracted netlist runs to the end, and delay_p is judged there only. The cause was not investigated. The
+whole-circuit ad_delay bench, which uses the same method with ad_n beside ad_p, runs on the schematic.
