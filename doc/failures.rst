@@ -266,3 +266,20 @@ A selector that also closed S0X when the output of the present half was full was
 0.98 V in the pce run, which stopped at 3.17 us, and regulation_strong rose to 8.70 % (hand runs at tt with that
 selector, schematic). The study agrees (``--set half_stop=1``: 28.3 % at k = 0.05). Not fixed: the guard stays
 the path after a single stop.
+
+Drawn core too slow with risers at the cell edge
+------------------------------------------------
+The first floorplan of ``ad_p`` joined every net that meets in more than one routing channel by a Metal4 riser
+right of all rows, so each such net had trunks running across the whole cell. The signal nets carried 55 to
+165 fF of wiring, and delay_p read 15.37 ns at slow_cold against 8 ns (``signoff sim signoff/ad_p.toml
+ad_p_delay --corner slow_cold``, extracted, on a draft of ``layout/ad_p.tcl`` that was not committed). Fix:
+each riser sits as near the middle of its net as a free column allows, and the pmos row is ordered so that the
+comparator, its logic and its nmos partners lie close together. The signal nets then carry 5 to 85 fF, the
+most on the driver nets d4 and DRV, and delay_p reads 6.00 ns (same command, commit 1ebdeab).
+
+Delay bench of the drawn core stops on the schematic
+----------------------------------------------------
+``signoff sim signoff/ad_p.toml ad_p_delay --corner slow_cold --schematic`` stops with "timestep too small" at
+626 ns, in the slow ramp that finds the off threshold (commit 788d1ff, schematic). The same bench on the
+extracted netlist runs to the end, and delay_p is judged there only. The cause was not investigated. The
+whole-circuit ad_delay bench, which uses the same method with ad_n beside ad_p, runs on the schematic.
