@@ -42,13 +42,17 @@ build/layout/ad_p.gds: layout/ad_p.tcl layout/rhigh_layers.py
 clean:
 	rm -rf build spec
 
-.PHONY: test benches startup startup_strong sweeps study
+.PHONY: test benches startup startup_strong sweeps study runtime
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 benches:
 	$(PYTHON) tools/gen_benches.py
+
+# single-thread time of every whole-circuit run at every corner, a benchmark and not a timed test
+runtime: all
+	$(PYTHON) tools/runtime.py --jobs 3
 
 study:
 	$(PYTHON) model/study.py

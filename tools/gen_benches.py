@@ -28,17 +28,44 @@ BENCHES = {
                 title="pce: k = 0.05, 1 kohm on each output, clamped running start"),
 }
 CYCLES = 100
-UNTRIMMED = "0111"
+
+# production trims of each process's nominal part at 27 C, found by `signoff sim signoff/hawdor.toml trim` and
+# `... out_trim` with --samples 0 at tt, slow_cold and fast_hot (commit 8ccf018, schematic)
+PRODUCTION_TRIMS = {
+    "tt": dict(p_on=7, p_off=7, n_on=7, n_off=7, full1=4, full2=3),
+    "ss": dict(p_on=SS_P_ON, p_off=SS_P_OFF, n_on=SS_N_ON, n_off=SS_N_OFF, full1=3, full2=2),
+    "ff": dict(p_on=FF_P_ON, p_off=FF_P_OFF, n_on=FF_N_ON, n_off=FF_N_OFF, full1=5, full2=5),
+}
+
+
+def trim_levels(trims):
+    """Pin levels in the macro's pin order: four 4-bit codes, then two sign-magnitude comparator trims."""
+    levels = []
+    for name in ("p_on", "p_off", "n_on", "n_off"):
+        levels += [(f"trim_{name}{bit}", (trims[name] >> bit) & 1) for bit in (3, 2, 1, 0)]
+    for name in ("full1", "full2"):
+        value = trims[name]
+        bits = [int(value > 0)] + [(abs(value) >> bit) & 1 for bit in (3, 2, 1, 0)]
+        levels += [(f"trim_{name}{bit}", level) for bit, level in zip((4, 3, 2, 1, 0), bits)]
+    return levels
 
 
 def trim_ties():
-    nets = []
-    for name in ("p_on", "p_off", "n_on", "n_off"):
-        for bit in UNTRIMMED:
-            nets.append("vdda" if bit == "1" else "0")
-    # output comparators untrimmed
-    nets += ["0"] * 10
-    return " ".join(nets)
+    return " ".join(pin for pin, _ in trim_levels(PRODUCTION_TRIMS["tt"]))
+
+
+def trim_tie_lines():
+    """Each trim pin tied to VDDA or VSS as the production trim sets it for the corner's process."""
+    per_process = {process: dict(trim_levels(trims)) for process, trims in PRODUCTION_TRIMS.items()}
+    lines = ["* trim pins as the production trim ties them for this corner's part; the corner's process is told",
+             "* by its supply (ss at 2.375 V, ff at 2.625 V, tt at 2.5 V)",
+             ".param process_ss={vdd < 2.44} process_ff={vdd > 2.56}"]
+    for pin, _ in trim_levels(PRODUCTION_TRIMS["tt"]):
+        level = (f"process_ss ? {per_process['ss'][pin]} : process_ff ? {per_process['ff'][pin]} : "
+                 f"{per_process['tt'][pin]}")
+        lines.append(f"rtie_{pin}_high {pin} vdda {{({level}) ? 1 : 1e12}}")
+        lines.append(f"rtie_{pin}_low {pin} 0 {{({level}) ? 1e12 : 1}}")
+    return "\n".join(lines)
 
 
 def saved_nodes(extra=()):
@@ -97,6 +124,8 @@ rref vref_s vref 1k
 rclk clk_s clk 50
 
 xdut ac ct vo1 vo2 vdda vdrv vddl 0 vref clk {trim_ties()} hawdor
+
+{trim_tie_lines()}
 """
 
 

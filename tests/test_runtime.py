@@ -1,0 +1,41 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import runtime  # noqa: E402
+
+STOPPED = """error_pct = 7.69533
+doAnalyses: TRAN:  Timestep too small; time = 1.73958e-06, timestep = 6.25e-22: trouble with node "tx1"
+"""
+
+
+def row(**changes):
+    base = dict(bench="pce", corner="tt", cpu_s=600.0, wall_s=660.0, status=0, stop=None,
+                figures={"pce_pct": "41.2", "error_pct": "4.1"})
+    base.update(changes)
+    return base
+
+
+def test_figures_and_stop_time():
+    figures, stop = runtime.parse_log(STOPPED)
+    assert figures == {"error_pct": "7.69533"}
+    assert stop == 1.73958e-06
+
+
+def test_finished_run_has_no_stop():
+    figures, stop = runtime.parse_log("stress_v = 3.1400\nerror_pct = 4.5\n")
+    assert stop is None
+    assert figures["stress_v"] == "3.1400"
+
+
+def test_table_reports_minutes_and_a_stop():
+    text = runtime.table([row(), row(bench="regulation_weak", stop=2.8e-6, cpu_s=120.0)], "abc1234")
+    assert "commit abc1234" in text
+    assert "     - 10.0\n     - 11.0\n     - pce_pct 41.2, error_pct 4.1" in text
+    assert "     - 2.0\n" in text
+    assert "stops at 2.80 us" in text
+
+
+def test_failed_run_is_not_a_figure():
+    text = runtime.table([row(status=1, figures={})], "abc1234")
+    assert "exit 1" in text
