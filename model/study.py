@@ -98,11 +98,30 @@ class Law:
     gate_s0x_j: float = 43e-12 * 2.5 ** 2
 
 
-class Delayed:
-    """Comparator output that follows its input after it has held for a delay."""
+def light_detector(law, light, count, both_full):
+    """Light mode flip-flop and its counter at a rising edge."""
+    if both_full == light:
+        return light, 0
+    count += 1
+    if count >= (law.light_clear if light else law.light_set):
+        return both_full, 0
+    return light, count
 
-    def __init__(self, delay, value=False):
+
+def hysteresis(state, value, low, high):
+    if value > high:
+        return True
+    if value < low:
+        return False
+    return state
+
+
+class Delayed:
+    """Comparator output that follows its input after it has held for a delay (fall: falling edges)."""
+
+    def __init__(self, delay, value=False, fall=None):
         self.delay = delay
+        self.fall = delay if fall is None else fall
         self.value = value
         self.raw = value
         self.since = 0.0
@@ -111,7 +130,7 @@ class Delayed:
         if raw != self.raw:
             self.raw = raw
             self.since = t
-        if self.raw != self.value and t - self.since >= self.delay:
+        if self.raw != self.value and t - self.since >= (self.delay if self.raw else self.fall):
             self.value = self.raw
         return self.value
 
@@ -129,32 +148,38 @@ class State:
         return [self.i1, self.vc1, self.i2, self.vt, self.vo1, self.v21]
 
 
-def derivatives(link, t, x, phase, switch_current):
+def link_rates(link, t, x, phase, va, j_n, i_p, i_c2):
+    """Rates of the link state for a tank voltage va (AC - VO1) and the switch currents."""
     i1, vc1, i2, vt, vo1, v21 = x
     vs = link.source_peak * math.sin(OMEGA * t + phase)
     m = link.mutual
     # coupled coils: l1 di1 + m di2 = a1, m di1 + l2 di2 = a2
     a1 = vs - (link.r_source + link.r1) * i1 - vc1
-    a2 = -link.r2 * i2 - vt
+    a2 = -link.r2 * i2 - va
     det = link.l1 * link.l2 - m * m
     di1 = (a1 * link.l2 - m * a2) / det
     di2 = (link.l1 * a2 - m * a1) / det
-    j_n, i_p, i_f = switch_current(vt, vo1, v21)
     vo2 = vo1 + v21
-    dvt = (i2 + j_n - i_p - i_f) / link.c2
     dvo1 = (j_n - vo1 / link.rl1 - vo2 / link.rl2) / link.c_out
     dv21 = (i_p - vo2 / link.rl2) / link.c_out
-    return [di1, i1 / link.c1, di2, dvt, dvo1, dv21]
+    return [di1, i1 / link.c1, di2, i_c2 / link.c2, dvo1, dv21]
 
 
-def rk4(link, t, x, dt, phase, switch_current):
-    k1 = derivatives(link, t, x, phase, switch_current)
+def derivatives(link, t, x, phase, switch_current):
+    i2, vt, vo1, v21 = x[2:]
+    j_n, i_p, i_f = switch_current(vt, vo1, v21)
+    return link_rates(link, t, x, phase, vt, j_n, i_p, i2 + j_n - i_p - i_f)
+
+
+def rk4(link, t, x, dt, phase, switch_current, derivative=None):
+    derivative = derivative or derivatives
+    k1 = derivative(link, t, x, phase, switch_current)
     x2 = [a + 0.5 * dt * b for a, b in zip(x, k1)]
-    k2 = derivatives(link, t + 0.5 * dt, x2, phase, switch_current)
+    k2 = derivative(link, t + 0.5 * dt, x2, phase, switch_current)
     x3 = [a + 0.5 * dt * b for a, b in zip(x, k2)]
-    k3 = derivatives(link, t + 0.5 * dt, x3, phase, switch_current)
+    k3 = derivative(link, t + 0.5 * dt, x3, phase, switch_current)
     x4 = [a + dt * b for a, b in zip(x, k3)]
-    k4 = derivatives(link, t + dt, x4, phase, switch_current)
+    k4 = derivative(link, t + dt, x4, phase, switch_current)
     return [a + dt / 6 * (b + 2 * c + 2 * d + e) for a, b, c, d, e in zip(x, k1, k2, k3, k4)]
 
 
@@ -310,14 +335,8 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
         cycle = t / PERIOD
 
         # output comparators
-        if vo1 > law.vo1_high:
-            full1_level = True
-        elif vo1 < law.vo1_low:
-            full1_level = False
-        if vo2 > law.vo2_high:
-            full2_level = True
-        elif vo2 < law.vo2_low:
-            full2_level = False
+        full1_level = hysteresis(full1_level, vo1, law.vo1_low, law.vo1_high)
+        full2_level = hysteresis(full2_level, vo2, law.vo2_low, law.vo2_high)
         f1 = full1.update(t, full1_level)
         f2 = full2.update(t, full2_level)
         r1 = res1.update(t, vo1 > law.vo1_reserve)
@@ -362,13 +381,7 @@ def run_law(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, trace=None):
             light_was = light
             both_full = f1 and f2
             if law.light_set and rising:
-                if both_full != light:
-                    light_count += 1
-                    if light_count >= (law.light_clear if light else law.light_set):
-                        light = both_full
-                        light_count = 0
-                else:
-                    light_count = 0
+                light, light_count = light_detector(law, light, light_count, both_full)
             if law.light_set_cycles:
                 if both_full:
                     run_halves = 0
@@ -480,19 +493,26 @@ SPOT_CASES = {
 }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cases", nargs="*", default=list(CASES))
+def law_arguments(description, cases, law_class, argv):
+    """Command line of a study: cases, time step and law overrides."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("cases", nargs="*", default=list(cases))
     parser.add_argument("--dt", type=float, default=0.05e-9)
+    parser.add_argument("--cycles", type=int, default=100)
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
-                        help="override a Law field")
+                        help=f"override a {law_class.__name__} field")
     args = parser.parse_args(argv)
-    law = Law()
+    law = law_class()
     for item in args.set:
         name, value = item.split("=", 1)
         if not hasattr(law, name):
             parser.error(f"no law parameter {name}")
         setattr(law, name, type(getattr(law, name))(float(value)))
+    return parser, args, law
+
+
+def main(argv=None):
+    parser, args, law = law_arguments(__doc__, CASES, Law, argv)
     print("| case | vo1 min | vo1 max | vo2 min | vo2 max | error % | guard | s0x/cycle | pce % | switch stress V | body nC |")
     print("|---|---|---|---|---|---|---|---|---|---|---|")
     for name in args.cases:
@@ -500,7 +520,7 @@ def main(argv=None):
             parser.error(f"no case {name}")
         case = CASES.get(name) or SPOT_CASES[name]
         link = Link(k=case["k"], rl1=case["rl1"], rl2=case["rl2"])
-        r = run_law(link, law, case["start"], dt=args.dt)
+        r = run_law(link, law, case["start"], cycles=args.cycles, dt=args.dt)
         print(f"| {name} | {r.vo1_min:.4f} | {r.vo1_max:.4f} | {r.vo2_min:.4f} | {r.vo2_max:.4f} | "
               f"{r.error_pct:.2f} | {r.guard_events} | {r.s0x_entries / r.cycles:.2f} | {r.pce:.1f} | "
               f"{r.stress:.2f} | {r.body_charge * 1e9:.2f} |")

@@ -14,9 +14,13 @@ import stress  # noqa: E402
 import study  # noqa: E402
 
 # selector flip-flops at t = 0: freewheel reads as both halves equal
+# light mode is held set at the freewheel start (k = 0.08, 10 kohm) and clear at the running starts
+SETTLED = {"ready_q1": 1, "ready_q2": 1, "ready_q3": 1, "count_q_0": 0, "count_q_1": 0, "count_q_2": 0}
 SELECTOR_STATE = {
-    "running": {"fw_q_rise": 1, "fw_q_fall": 0, "ready_q1": 1, "ready_q2": 1, "ready_q3": 1},
-    "freewheel": {"fw_q_rise": 0, "fw_q_fall": 0, "ready_q1": 1, "ready_q2": 1, "ready_q3": 1},
+    "running": {"fw_q_rise": 1, "fw_q_fall": 0, "light_q": 0, **SETTLED},
+    "freewheel": {"fw_q_rise": 0, "fw_q_fall": 0, "light_q": 1, **SETTLED},
+    "reset": {"fw_q_rise": 0, "fw_q_fall": 0, "light_q": 0, "ready_q1": 0, "ready_q2": 0, "ready_q3": 0,
+              "count_q_0": 0, "count_q_1": 0, "count_q_2": 0},
 }
 
 BENCHES = {
@@ -27,6 +31,14 @@ BENCHES = {
     "pce": dict(k=0.05, rl=1e3, start="running",
                 title="pce: k = 0.05, 1 kohm on each output, clamped running start"),
 }
+
+# release levels of bias_por, with 10 mV so that reset is let go at t = 0
+RELEASE_VO1 = 1.01
+RELEASE_VO2 = 2.21
+RELEASE_CYCLES = 30
+STEP_CYCLES = 40
+STEP_DOWN = 8
+STEP_UP = 24
 CYCLES = 100
 UNTRIMMED = "0111"
 
@@ -110,16 +122,20 @@ def flip_flop_ic(start, supply):
     return "\n".join(lines)
 
 
-def deck(name, k, rl, start, title):
+def deck(name, k, rl, start, title, cycles=CYCLES, outputs=None, state=None, extra="", measures=None):
     link = study.Link(k=k, rl1=rl, rl2=rl)
     law = study.Law()
     x0, phase = study.steady_link(link, law, start)
     i1, vc1, i2, vt, vo1, v21 = x0
+    if outputs:
+        vo1, v21 = outputs[0], outputs[1] - outputs[0]
     period = study.PERIOD
     vs0 = link.source_peak * math.sin(phase)
     # the clock is in phase with the source: it falls where the source phase reaches pi
     t_fall = ((math.pi - phase) % (2 * math.pi)) / study.OMEGA
-    t_end = CYCLES * period
+    t_end = cycles * period
+    if measures is None:
+        measures = error_measures(t_end)
     saves = saved_nodes()
     clock = (f"vclk clk_s 0 pulse({{vdd_logic}} 0 {t_fall - 0.5e-9:.6e} 1n 1n {period / 2 - 1e-9:.6e} "
              f"{period:.6e})")
@@ -141,10 +157,10 @@ ipreset_tx tx2 tx1 pwl(0 {i1:.6e} 5p 0)
 ipreset_rx rx1 ac pwl(0 {-i2:.6e} 5p 0)
 
 * selector in the state it holds at this point of regulation, forced only during the operating point
-{flip_flop_ic(start, vo1)}
+{flip_flop_ic(state or start, vo1)}
 .nodeset v(xdut.xpower.bf)={vo1:.3f} v(xdut.xpower.bs)={vo1:.3f}
-.nodeset v(xdut.full1)=0 v(xdut.full2)=0
-
+.nodeset v(xdut.full1)=0 v(xdut.full2)=0 v(xdut.xfw.cutq)=0
+{extra}
 * saved: the terminals of every sg13_hv MOS for the stress figure, and the currents of the coil and supplies
 {saves}
 
@@ -154,17 +170,56 @@ ipreset_rx rx1 ac pwl(0 {-i2:.6e} 5p 0)
 .control
 set filetype=binary
 run
-meas tran vo1_max max v(vo1) from=0 to={t_end:.6e}
-meas tran vo1_min min v(vo1) from=0 to={t_end:.6e}
-meas tran vo2_max max v(vo2) from=0 to={t_end:.6e}
-meas tran vo2_min min v(vo2) from=0 to={t_end:.6e}
-let error = 100*max(max(abs(vo1_max-1.2)/1.2, abs(vo1_min-1.2)/1.2), max(abs(vo2_max-2.5)/2.5, abs(vo2_min-2.5)/2.5))
-echo "error_pct = $&error"
+{measures}
 write run.raw
 .endc
 .end
 """
     return lines
+
+
+def error_measures(t_end):
+    return f"""meas tran vo1_max max v(vo1) from=0 to={t_end:.6e}
+meas tran vo1_min min v(vo1) from=0 to={t_end:.6e}
+meas tran vo2_max max v(vo2) from=0 to={t_end:.6e}
+meas tran vo2_min min v(vo2) from=0 to={t_end:.6e}
+let error = 100*max(max(abs(vo1_max-1.2)/1.2, abs(vo1_min-1.2)/1.2), max(abs(vo2_max-2.5)/2.5, abs(vo2_min-2.5)/2.5))
+echo "error_pct = $&error\""""
+
+
+def release_deck():
+    t_end = RELEASE_CYCLES * study.PERIOD
+    # a reset that is not let go, or that falls again, leaves a figure unset and fails the bench
+    measures = f"""meas tran release when v(xdut.rstn_h)=1.2 rise=1
+meas tran vo1_low min v(vo1) from=release to={t_end:.6e}
+meas tran vo2_low min v(vo2) from=release to={t_end:.6e}
+meas tran reset_low min v(xdut.rstn_h) from=release to={t_end:.6e}
+let reset_falls = reset_low lt 1.2
+echo "vo1_low_v = $&vo1_low"
+echo "vo2_low_v = $&vo2_low"
+echo "reset_falls = $&reset_falls\""""
+    title = (f"release: k = 0.05, 1 kohm on each output, outputs at the release levels "
+             f"({RELEASE_VO1} V and {RELEASE_VO2} V) with reset let go at t = 0, clamped running link")
+    return deck("release", 0.05, 1e3, "running", title, cycles=RELEASE_CYCLES,
+                 outputs=(RELEASE_VO1, RELEASE_VO2), state="reset", measures=measures)
+
+
+def load_step_deck():
+    period = study.PERIOD
+    down = STEP_DOWN * period
+    up = STEP_UP * period
+    # 1.111 kohm across the 10 kohm load makes 1 kohm
+    extra = f"""* load step: both loads from 10 kohm to 1 kohm at cycle {STEP_DOWN} and back at cycle {STEP_UP}
+vstep step 0 pwl(0 0 {down:.6e} 0 {down + 1e-9:.6e} 1 {up:.6e} 1 {up + 1e-9:.6e} 0)
+rstep1 vo1 nstep1 1.1111k
+rstep2 vo2 nstep2 1.1111k
+sstep1 nstep1 0 step 0 step_switch
+sstep2 nstep2 0 step 0 step_switch
+.model step_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
+"""
+    title = (f"load_step: k = 0.08, both loads from 10 kohm to 1 kohm at cycle {STEP_DOWN} and back at cycle "
+             f"{STEP_UP}, freewheel start")
+    return deck("load_step", 0.08, 1e4, "freewheel", title, cycles=STEP_CYCLES, extra=extra)
 
 
 def startup_deck(k=0.05, rl=1e3, t_end=40e-6):
@@ -230,10 +285,12 @@ def main():
         with open(path, "w") as handle:
             handle.write(text)
         print(f"wrote {path}")
-    for name, case in BENCHES.items():
+    decks = [(name, deck(name, **case)) for name, case in BENCHES.items()]
+    decks += [("release", release_deck()), ("load_step", load_step_deck())]
+    for name, text in decks:
         path = os.path.join(ROOT, "benches", f"{name}.sp")
         with open(path, "w") as handle:
-            handle.write(deck(name, **case))
+            handle.write(text)
         print(f"wrote {path}")
 
 
