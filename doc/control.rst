@@ -3,7 +3,8 @@ Control law
 
 HAWDOR regulates in voltage mode. Each active diode conducts in its own half of the tank voltage, the
 output comparators decide when an output is full, and the state selector freewheels the coil through S0X
-when both outputs have enough charge. The law below is the one built in the first circuit.
+when both outputs have enough charge. The law below is the one built in the first circuit. The second circuit
+parks the tank instead of discharging C2 at a stop (see Parking).
 
 Rules
 -----
@@ -375,3 +376,186 @@ resistance.
 
 Light mode keeps the strong case inside 5 % with a 5 ns stop path (3.60 %) and leaves the weak and pce cases
 exactly as the built law has them. It has been studied in the model only and is not in the selector.
+
+Parking
+-------
+A park holds the tank's charge in C2 while the coil current runs in S0X. It is entered by a cut: when an
+output is full while its own diode conducts, that diode stops, SCM opens, and S0X closes once SCM and both
+diodes are sensed off. A release opens S0X and closes SCM once S0X is sensed off. Both directions are
+break-before-make with about 1 ns of dead time, and the body diode of the conducting switch carries the coil
+current in the gap. S0X and SCM are therefore never on together, and C2 never sees S0X. The over-voltage
+request before reset release takes the same path, with scm_pump stopped by it.
+
+.. list-table:: Parking law as built
+   :header-rows: 1
+
+   * - Event
+     - Rule
+   * - cut
+     - FULL1 while MN conducts, or FULL2 while MP conducts, sets the cut latch in ``fw_driver`` at once; the
+       selector's park clears the latch
+   * - park at an edge
+     - both outputs full at a clock edge
+   * - release
+     - at the edge that starts the half of an output below its lower level (rising edge for VO2, falling
+       edge for VO1)
+   * - light mode
+     - set by five rising edges in a row with both outputs full, cleared by three in a row without; while set,
+       a release runs one half and the tank parks again at the next edge
+   * - after reset
+     - park held for three rising edges, except while both outputs are below their levels
+
+The cut latch acts on the selector through the asynchronous clear of both park flip-flops, which reads as
+park, so the selector needs no clock edge to follow a cut. The selector has 42 cells with 9 flip-flops.
+
+.. list-table:: Selector registers preset by the decks (tools/gen_benches.py)
+   :header-rows: 1
+
+   * - Register
+     - k = 0.03 and 0.05, running start
+     - k = 0.08, freewheel start
+     - release bench
+   * - fw_q_rise, fw_q_fall
+     - 1, 0 (running)
+     - 0, 0 (park)
+     - 0, 0 (park)
+   * - ready_q1 to ready_q3
+     - 1
+     - 1
+     - 0
+   * - light_q
+     - 0
+     - 1
+     - 0
+   * - count_q
+     - 0
+     - 0
+     - 0
+
+``model/park.py`` studies this law. It runs the link of ``study.py`` with SCM in series with C2. While SCM is
+open the AC node carries only the coil current (its 17 pF is left out), so AC follows from the switch that
+takes the current. The delays are those measured in the first circuit: FULL 2.5 ns, active-diode decision and
+driver 5 ns, stop of a diode by FULL 1.5 ns, cut request 0.5 ns, SCM sensed off 1.5 ns after a request, 1 ns of
+dead time, S0X carrying the current 1 ns after its gate rises, and 3 ns from a clock edge to the driver. The
+stop path from the FULL crossing to S0X carrying the current is then about 6.5 ns. Switches are MN 0.7, MP 1.0,
+S0X 0.4 and SCM 0.3 ohm, with body diodes at 0.65 V and 0.3 ohm. PCE takes off 125 uA at 2.5 V, 0.25 nJ for S0X
+and 0.31 nJ for SCM at every park, and SCM's conduction loss. The model has no guard, so it counts no guard
+events and reports the charge that passed the body diodes instead. CT (bottom plate of C2) is reported because
+a release into the rail opposite to the one C2 was parked at lifts it far past the rails. Every command starts
+with ``python3 model/park.py`` and runs 100 cycles from the decks' start states.
+
+.. list-table:: Parking law as built, ``--set release=0 --set light=2``, model
+   :header-rows: 1
+
+   * - Case
+     - VO1 min
+     - VO1 max
+     - VO2 min
+     - VO2 max
+     - Error %
+     - Parks a cycle
+     - Body diode nC
+     - CT (V)
+     - PCE %
+   * - weak
+     - 1.1118
+     - 1.2432
+     - 2.3291
+     - 2.5434
+     - 7.35
+     - 0.51
+     - 6.89
+     - -2.07 to 4.44
+     - 34.8
+   * - pce
+     - 1.1043
+     - 1.2867
+     - 2.3216
+     - 2.5912
+     - 7.97
+     - 1.14
+     - 25.41
+     - -2.41 to 4.78
+     - 2.3
+   * - strong
+     - 1.1952
+     - 1.2592
+     - 2.4912
+     - 2.5693
+     - 4.93
+     - 0.31
+     - 8.65
+     - -2.12 to 5.08
+     - (not judged)
+   * - k = 0.05, 3 kohm
+     - 1.1738
+     - 1.3004
+     - 2.4079
+     - 2.6087
+     - 8.37
+     - 0.83
+     - 18.63
+     - -2.43 to 4.89
+     -
+   * - k = 0.03, 10 kohm
+     - 1.1821
+     - 1.2648
+     - 2.4892
+     - 2.6024
+     - 5.40
+     - 0.31
+     - 3.92
+     - -2.17 to 4.66
+     -
+   * - k = 0.08, 3 kohm
+     - 1.1822
+     - 1.3220
+     - 2.4749
+     - 2.6230
+     - 10.17
+     - 0.46
+     - 13.33
+     - -2.40 to 5.06
+     -
+
+The pce case loses 4.87 mW in S0X and SCM gate charge, 1.77 mW in SCM conduction and 1.15 mW in the body
+diodes against 7.18 mW into the loads, which is why its model PCE is near zero.
+
+.. list-table:: Parking variants, error % (weak / pce / strong), model
+   :header-rows: 1
+
+   * - Variant
+     - Error %
+   * - release only at an edge of the side that C2 is parked on (``python3 model/park.py``)
+     - 9.49 / 12.78 / 44.03
+   * - release at the edge of a low output, no light mode (``--set release=0``)
+     - 9.98 / 8.34 / 5.07
+   * - as built, but parked at an edge whose half belongs to a full output (``--set release=0 --set light=2
+       --set edge_park=2``)
+     - 6.99 / 16.92 / 4.93
+   * - heavy-load cut released 3 ns after S0X takes the current (``--set short_park=3e-9``)
+     - 7.34 / 7.75 / not run
+   * - the same after 20 ns (``--set short_park=20e-9``)
+     - 9.65 / 7.08 / not run
+   * - light mode always, tails not cut (``--set release=0 --set light=1 --set light_cut=0``)
+     - not run / not run / 6.00
+
+No law of this family meets 5 % in the three judged cases in the model, so the selector holds the one with
+the best strong case and the weak and pce rows stay unmet. The parked-side release avoids the CT excursion but
+locks up at k = 0.08: the tank is parked on the VO2 side while only VO1 is low, every release at a rising
+edge goes into the full VO2 and is cut again, and VO1 falls to 0.67 V. What the runs show:
+
+1. The coil current in a park turns toward the other rail within about a quarter cycle, because the parked tank
+   is a quarter cycle ahead of the running one. A release at a clock edge therefore often sends the current
+   to the rail opposite to C2's, which costs no energy but puts CT 2 V below VSS or 2 V above VO2 for the dead
+   time. On transistors that is more than 3.3 V across SCM.
+2. At k = 0.03 the body-diode interval of a cut already stops most of the coil current, so a short park keeps
+   the tank running but gains little over an early stop, and every event costs about 0.56 nJ of gate charge.
+3. A stop path of 6.5 ns leaves VO1 up to 82 mV above its FULL level in the pce case (1.2867 V).
+4. A release from a park of a cycle restarts the tank more than a cycle before the needy output conducts
+   again, which is the restart cost found before.
+
+A law that releases a parked tank at a quarter cycle after the edge of its parked side, when the tank would be
+at its peak, would restart in phase and into its own rail. It needs a delayed clock or a zero-current sense on
+S0X, which the macro does not have, and it was not studied.
+

@@ -225,6 +225,12 @@ error is the larger deviation of either output from 1.2 V or 2.5 V over the run.
      - not run
      - 6.7
      - not run
+   * - 6 (21ecf7c)
+     - parking: SCM opened before S0X closes through the interlock, cut latch, light mode in the selector,
+       junction stand-ins
+     - not run (8.91 over the first 0.6 us)
+     - not run
+     - not run
 
 The causes show in the waveforms. At k = 0.08 every overshoot comes from a VO1 half that starts from a running
 tank: the preceding VO2 half leaves freewheel but does not fill VO2, so the tank is at 0.2 A when MN closes and
@@ -266,3 +272,22 @@ A selector that also closed S0X when the output of the present half was full was
 0.98 V in the pce run, which stopped at 3.17 us, and regulation_strong rose to 8.70 % (hand runs at tt with that
 selector, schematic). The study agrees (``--set half_stop=1``: 28.3 % at k = 0.05). Not fixed: the guard stays
 the path after a single stop.
+
+Parking circuit too slow for a whole-circuit run
+------------------------------------------------
+The parking circuit of attempt 6 ran 0.6 us of regulation_weak in 9 minutes 26 seconds on one thread (hand
+run at tt, working tree of commit 21ecf7c before its model clean-up, schematic), and 0.15 us of the same deck
+advanced about three times more slowly than the first circuit's deck started beside it on the same loaded
+machine. A 100-cycle run would take hours, so none of the three whole-circuit decks, nor the release and
+load_step benches, was run, and attempt 6 has no figures of its own. Over the 0.6 us the error was 8.91 %: a
+cut of VO2 at 36 ns parked the tank for most of a cycle, and after the release the tank took more than a cycle
+to bring MN into conduction, so VO1 fell to 1.06 V. Which of the new parts costs the time (the 13 pF and
+17 pF junction stand-ins with their 400 and 500 um body switches, the 800 um start switches, the SCM final
+stage, or the CT node that floats during a park) has not been found. Not fixed.
+
+Cut level shifter inverted
+--------------------------
+The first netlist of the cut latch drove the selector through one inverter, so the selector saw a cut from
+t = 0 and parked the tank for the whole run (hand run of 0.4 us of regulation_weak at tt, schematic, before
+commit 21ecf7c). Fix: the latch output reaches the shift_down through two inverters.
+
