@@ -281,7 +281,12 @@ advanced about three times more slowly than the first circuit's deck started bes
 machine. A 100-cycle run would take hours, so none of the three whole-circuit decks, nor the release and
 load_step benches, was run, and attempt 6 has no figures of its own. Over the 0.6 us the error was 8.91 %: a
 cut of VO2 at 36 ns parked the tank for most of a cycle, and after the release the tank took more than a cycle
-to bring MN into conduction, so VO1 fell to 1.06 V. Which of the new parts costs the time (the 13 pF and
+to bring MN into conduction, so VO1 fell to 1.06 V. The cut itself worked as designed: FULL2 rose at 32 ns,
+the SCM gate was at 6 mV and the S0X gate at 1.8 V 4 ns later, and AC sat on MP's body diode at 3.2 V in
+between. The release at the falling edge at 72 ns found the coil current at -43 mA, heading for VSS, while C2
+was parked on the VO2 side, so CT fell to -1.24 V and the SCM gate was pulled to -0.54 V through its
+gate-drain capacitance. That is the excursion that the parking study predicts (control law, Parking), and it
+puts about 3.7 V between CT and VO2. Which of the new parts costs the time (the 13 pF and
 17 pF junction stand-ins with their 400 and 500 um body switches, the 800 um start switches, the SCM final
 stage, or the CT node that floats during a park) has not been found. Not fixed.
 
