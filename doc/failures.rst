@@ -296,3 +296,12 @@ The first netlist of the cut latch drove the selector through one inverter, so t
 t = 0 and parked the tank for the whole run (hand run of 0.4 us of regulation_weak at tt, schematic, before
 commit 21ecf7c). Fix: the latch output reaches the shift_down through two inverters.
 
+Junction stand-in diode stalls the operating point
+--------------------------------------------------
+The first load_step deck stopped in its operating point ("Transient op failed, timestep too small", trouble
+with the area diode of the stand-in for the S0X p-well junction), after 132 s (``signoff sim
+signoff/hawdor.toml load_step --corner tt``, commit f5ebfd8, schematic). The stand-in had a kit diode (the
+antenna diode model) from each switched p-well to the deep n-well beside the linear capacitor. With the deep
+n-well on VO2 that junction is reverse-biased in every state of the circuit, so the diode only carried leakage.
+Fix: the diodes were removed and the 13 pF and 17 pF capacitors stay.
+

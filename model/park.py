@@ -28,6 +28,7 @@ class ParkLaw(study.Law):
     release: int = 1  # 0 at the edge of a low output, 1 at the edge of the parked side when an output is low
     short_park: float = 0.0  # heavy mode: a cut releases itself after this time in S0X (0 never)
     light_cut: int = 1  # light mode cuts a tail by FULL
+    cut_park: int = 1  # 0: a cut only stops the diode, and the tank runs on through C2
     # delays (s) measured in the first circuit, and those of the interlock
     t_full: float = 2.5e-9
     t_ad_on: float = 5e-9
@@ -213,7 +214,7 @@ def run_park(link, law, start, cycles=100, dt=0.05e-9, pce_from=40, steps_of=Non
         if parked and from_cut and law.short_park and not light and sw["s0x"] and t - park_since >= law.short_park:
             parked = False
             from_cut = False
-        if cut and not parked:
+        if cut and not parked and law.cut_park:
             from_cut = True
             park_since = t
             parked = True

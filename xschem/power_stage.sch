@@ -78,84 +78,76 @@ C {lab_pin.sym} 260 230 0 0 {name=l52 lab=VO1}
 C {capa.sym} 520 200 0 0 {name=CBF value=13p m=1}
 C {lab_pin.sym} 520 170 0 0 {name=l53 lab=VO2}
 C {lab_pin.sym} 520 230 0 0 {name=l54 lab=BF}
-T {s0x p-well to deep n-well; the kit's isolbox model stalls the transient, so a linear capacitor and a diode stand in} 480 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 780 200 0 0 {name=DBF model=dantenna l=10u w=10u spiceprefix=X}
-C {lab_pin.sym} 780 230 0 0 {name=l55 lab=BF}
-C {lab_pin.sym} 780 170 0 0 {name=l56 lab=VO2}
-T {same junction, forward only if the p-well passes vo2} 740 145 0 0 0.2 0.2 {}
-C {capa.sym} 1040 200 0 0 {name=CBS value=17p m=1}
-C {lab_pin.sym} 1040 170 0 0 {name=l57 lab=VO2}
-C {lab_pin.sym} 1040 230 0 0 {name=l58 lab=BS}
-T {scm p-well to deep n-well} 1000 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 1300 200 0 0 {name=DBS model=dantenna l=10u w=10u spiceprefix=X}
-C {lab_pin.sym} 1300 230 0 0 {name=l59 lab=BS}
-C {lab_pin.sym} 1300 170 0 0 {name=l60 lab=VO2}
-T {as DBF} 1260 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 200 0 0 {name=MST1 l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 170 0 0 {name=l61 lab=ST1}
-C {lab_pin.sym} 1540 200 0 0 {name=l62 lab=ST1}
-C {lab_pin.sym} 1580 230 0 0 {name=l63 lab=VO1}
-C {lab_pin.sym} 1580 200 0 0 {name=l64 lab=VO1}
-T {start devices: diode-connected, return the tank current before vdrv rises, 100 mA at about 0.8 V} 1520 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 200 0 0 {name=MSW1 l=0.45u w=800u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 170 0 0 {name=l65 lab=CT}
-C {lab_pin.sym} 1800 200 0 0 {name=l66 lab=RSTN}
-C {lab_pin.sym} 1840 230 0 0 {name=l67 lab=ST1}
-C {lab_pin.sym} 1840 200 0 0 {name=l68 lab=VO2}
-T {on while reset holds rstn low and ct is above 0.6 V; off after release so a parked c2 keeps its charge; well on vo2, the highest rail} 1780 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MST2 l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l69 lab=ST2}
-C {lab_pin.sym} -20 400 0 0 {name=l70 lab=ST2}
-C {lab_pin.sym} 20 430 0 0 {name=l71 lab=CT}
-C {lab_pin.sym} 20 400 0 0 {name=l72 lab=CT}
-T {as MST1, the other way} -40 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=MSW2 l=0.45u w=800u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 370 0 0 {name=l73 lab=VO1}
-C {lab_pin.sym} 240 400 0 0 {name=l74 lab=RSTN}
-C {lab_pin.sym} 280 430 0 0 {name=l75 lab=ST2}
-C {lab_pin.sym} 280 400 0 0 {name=l76 lab=VO2}
-T {as MSW1, conducts once vo1 is above 0.6 V} 220 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 400 0 0 {name=MNP l=0.45u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 370 0 0 {name=l77 lab=VDRV}
-C {lab_pin.sym} 500 400 0 0 {name=l78 lab=NDRVB}
-C {lab_pin.sym} 540 430 0 0 {name=l79 lab=GN}
-C {lab_pin.sym} 540 400 0 0 {name=l80 lab=VDRV}
-T {final stages on vdrv, about 1/8 of the switch} 480 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 400 0 0 {name=MNN l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 370 0 0 {name=l81 lab=GN}
-C {lab_pin.sym} 760 400 0 0 {name=l82 lab=NDRVB}
-C {lab_pin.sym} 800 430 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 800 400 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 400 0 0 {name=MPP l=0.45u w=600u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 370 0 0 {name=l85 lab=VDRV}
-C {lab_pin.sym} 1020 400 0 0 {name=l86 lab=PDRV}
-C {lab_pin.sym} 1060 430 0 0 {name=l87 lab=GP}
-C {lab_pin.sym} 1060 400 0 0 {name=l88 lab=VDRV}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 400 0 0 {name=MPN l=0.45u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 0 {name=l89 lab=GP}
-C {lab_pin.sym} 1280 400 0 0 {name=l90 lab=PDRV}
-C {lab_pin.sym} 1320 430 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 1320 400 0 0 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 400 0 0 {name=MFP l=0.45u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 370 0 0 {name=l93 lab=VDRV}
-C {lab_pin.sym} 1540 400 0 0 {name=l94 lab=FDRVB}
-C {lab_pin.sym} 1580 430 0 0 {name=l95 lab=GF}
-C {lab_pin.sym} 1580 400 0 0 {name=l96 lab=VDRV}
-T {s0x takes the coil current about 1 ns after fdrvb falls; scm is open by then, so no c2 discharge} 1520 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 400 0 0 {name=MFN l=0.45u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 370 0 0 {name=l97 lab=GF}
-C {lab_pin.sym} 1800 400 0 0 {name=l98 lab=FDRVB}
-C {lab_pin.sym} 1840 430 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 1840 400 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MSCMP l=0.45u w=600u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l101 lab=VDRV}
-C {lab_pin.sym} -20 600 0 0 {name=l102 lab=SUPB}
-C {lab_pin.sym} 20 630 0 0 {name=l103 lab=GSCM}
-C {lab_pin.sym} 20 600 0 0 {name=l104 lab=VDRV}
-T {scm on in about 2 ns after s0x is sensed off} -40 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 600 0 0 {name=MSCMN l=0.45u w=800u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 570 0 0 {name=l105 lab=GSCM}
-C {lab_pin.sym} 240 600 0 0 {name=l106 lab=SDN}
-C {lab_pin.sym} 280 630 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 280 600 0 0 {name=l108 lab=VSS}
-T {scm sensed off within about 1 ns of the request} 220 545 0 0 0.2 0.2 {}
+T {s0x p-well to deep n-well; the kit's isolbox model stalls the transient, so a linear capacitor stands in. With the deep n-well on vo2 the junction never conducts, and a kit diode here stalled the operating point, so none is drawn} 480 145 0 0 0.2 0.2 {}
+C {capa.sym} 780 200 0 0 {name=CBS value=17p m=1}
+C {lab_pin.sym} 780 170 0 0 {name=l55 lab=VO2}
+C {lab_pin.sym} 780 230 0 0 {name=l56 lab=BS}
+T {scm p-well to deep n-well, as CBF} 740 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 200 0 0 {name=MST1 l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 170 0 0 {name=l57 lab=ST1}
+C {lab_pin.sym} 1020 200 0 0 {name=l58 lab=ST1}
+C {lab_pin.sym} 1060 230 0 0 {name=l59 lab=VO1}
+C {lab_pin.sym} 1060 200 0 0 {name=l60 lab=VO1}
+T {start devices: diode-connected, return the tank current before vdrv rises, 100 mA at about 0.8 V} 1000 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 200 0 0 {name=MSW1 l=0.45u w=800u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 170 0 0 {name=l61 lab=CT}
+C {lab_pin.sym} 1280 200 0 0 {name=l62 lab=RSTN}
+C {lab_pin.sym} 1320 230 0 0 {name=l63 lab=ST1}
+C {lab_pin.sym} 1320 200 0 0 {name=l64 lab=VO2}
+T {on while reset holds rstn low and ct is above 0.6 V; off after release so a parked c2 keeps its charge; well on vo2, the highest rail} 1260 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 200 0 0 {name=MST2 l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 170 0 0 {name=l65 lab=ST2}
+C {lab_pin.sym} 1540 200 0 0 {name=l66 lab=ST2}
+C {lab_pin.sym} 1580 230 0 0 {name=l67 lab=CT}
+C {lab_pin.sym} 1580 200 0 0 {name=l68 lab=CT}
+T {as MST1, the other way} 1520 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 200 0 0 {name=MSW2 l=0.45u w=800u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 170 0 0 {name=l69 lab=VO1}
+C {lab_pin.sym} 1800 200 0 0 {name=l70 lab=RSTN}
+C {lab_pin.sym} 1840 230 0 0 {name=l71 lab=ST2}
+C {lab_pin.sym} 1840 200 0 0 {name=l72 lab=VO2}
+T {as MSW1, conducts once vo1 is above 0.6 V} 1780 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MNP l=0.45u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l73 lab=VDRV}
+C {lab_pin.sym} -20 400 0 0 {name=l74 lab=NDRVB}
+C {lab_pin.sym} 20 430 0 0 {name=l75 lab=GN}
+C {lab_pin.sym} 20 400 0 0 {name=l76 lab=VDRV}
+T {final stages on vdrv, about 1/8 of the switch} -40 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 400 0 0 {name=MNN l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 370 0 0 {name=l77 lab=GN}
+C {lab_pin.sym} 240 400 0 0 {name=l78 lab=NDRVB}
+C {lab_pin.sym} 280 430 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 280 400 0 0 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 400 0 0 {name=MPP l=0.45u w=600u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 370 0 0 {name=l81 lab=VDRV}
+C {lab_pin.sym} 500 400 0 0 {name=l82 lab=PDRV}
+C {lab_pin.sym} 540 430 0 0 {name=l83 lab=GP}
+C {lab_pin.sym} 540 400 0 0 {name=l84 lab=VDRV}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 400 0 0 {name=MPN l=0.45u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 370 0 0 {name=l85 lab=GP}
+C {lab_pin.sym} 760 400 0 0 {name=l86 lab=PDRV}
+C {lab_pin.sym} 800 430 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 800 400 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 400 0 0 {name=MFP l=0.45u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 370 0 0 {name=l89 lab=VDRV}
+C {lab_pin.sym} 1020 400 0 0 {name=l90 lab=FDRVB}
+C {lab_pin.sym} 1060 430 0 0 {name=l91 lab=GF}
+C {lab_pin.sym} 1060 400 0 0 {name=l92 lab=VDRV}
+T {s0x takes the coil current about 1 ns after fdrvb falls; scm is open by then, so no c2 discharge} 1000 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 400 0 0 {name=MFN l=0.45u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 0 {name=l93 lab=GF}
+C {lab_pin.sym} 1280 400 0 0 {name=l94 lab=FDRVB}
+C {lab_pin.sym} 1320 430 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 1320 400 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 400 0 0 {name=MSCMP l=0.45u w=600u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 370 0 0 {name=l97 lab=VDRV}
+C {lab_pin.sym} 1540 400 0 0 {name=l98 lab=SUPB}
+C {lab_pin.sym} 1580 430 0 0 {name=l99 lab=GSCM}
+C {lab_pin.sym} 1580 400 0 0 {name=l100 lab=VDRV}
+T {scm on in about 2 ns after s0x is sensed off} 1520 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 400 0 0 {name=MSCMN l=0.45u w=800u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 370 0 0 {name=l101 lab=GSCM}
+C {lab_pin.sym} 1800 400 0 0 {name=l102 lab=SDN}
+C {lab_pin.sym} 1840 430 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 1840 400 0 0 {name=l104 lab=VSS}
+T {scm sensed off within about 1 ns of the request} 1780 345 0 0 0.2 0.2 {}
