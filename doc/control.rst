@@ -539,6 +539,9 @@ diodes against 7.18 mW into the loads, which is why its model PCE is near zero.
      - 9.65 / 7.08 / not run
    * - light mode always, tails not cut (``--set release=0 --set light=1 --set light_cut=0``)
      - not run / not run / 6.00
+   * - as built, but a cut only stops the diode and the tank runs on through C2 (``--set release=0 --set
+       light=2 --set cut_park=0``)
+     - 7.12 / 10.80 / 21.89
 
 No law of this family meets 5 % in the three judged cases in the model, so the selector holds the one with
 the best strong case and the weak and pce rows stay unmet. The parked-side release avoids the CT excursion but
