@@ -225,11 +225,11 @@ error is the larger deviation of either output from 1.2 V or 2.5 V over the run.
      - not run
      - 6.7
      - not run
-   * - 6 (21ecf7c)
+   * - 6 (21ecf7c, 294d999)
      - parking: SCM opened before S0X closes through the interlock, cut latch, light mode in the selector,
        junction stand-ins
      - not run (8.91 over the first 0.6 us)
-     - not run
+     - stopped at 0.44 us
      - not run
 
 The causes show in the waveforms. At k = 0.08 every overshoot comes from a VO1 half that starts from a running
@@ -278,8 +278,12 @@ Parking circuit too slow for a whole-circuit run
 The parking circuit of attempt 6 ran 0.6 us of regulation_weak in 9 minutes 26 seconds on one thread (hand
 run at tt, working tree of commit 21ecf7c before its model clean-up, schematic), and 0.15 us of the same deck
 advanced about three times more slowly than the first circuit's deck started beside it on the same loaded
-machine. A 100-cycle run would take hours, so none of the three whole-circuit decks, nor the release and
-load_step benches, was run, and attempt 6 has no figures of its own. Over the 0.6 us the error was 8.91 %: a
+machine. A 100-cycle run would take hours. regulation_strong was started with ``signoff sim signoff/hawdor.toml
+regulation_strong --corner tt`` (commit 294d999, schematic) and stopped with "timestep too small" at 0.439 us,
+with the solver in trouble on the VO1 supply meter (the selector's supply), after 780 s. load_step was started
+the same way (commit 9478a34) and stopped by hand after 8 minutes, because at that rate its 40 cycles need
+about three hours against its 30-minute limit. regulation_weak, pce and release were not run, so attempt 6
+has no figures of its own. Over the 0.6 us the error was 8.91 %: a
 cut of VO2 at 36 ns parked the tank for most of a cycle, and after the release the tank took more than a cycle
 to bring MN into conduction, so VO1 fell to 1.06 V. The cut itself worked as designed: FULL2 rose at 32 ns,
 the SCM gate was at 6 mV and the S0X gate at 1.8 V 4 ns later, and AC sat on MP's body diode at 3.2 V in
