@@ -94,7 +94,7 @@ conduction loss (0.40 mW), so a width of 0.61 times the present one balances the
 0.17 mW. SCM is near balance. With both at their best widths the floor is 6.2 mW, PCE 55 %. The 70 % row
 needs no more than 3.3 mW of loss, which the park events alone exceed: gate charge of S0X and SCM plus the
 body-diode intervals come to 3.9 mW at one park a cycle. The row is therefore out of reach at the specified
-point with this topology, as the architecture's own analysis found (about 56 %).
+point with this topology.
 
 Beside the measured loss lines
 ------------------------------
