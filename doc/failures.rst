@@ -225,6 +225,12 @@ error is the larger deviation of either output from 1.2 V or 2.5 V over the run.
      - not run
      - 6.7
      - not run
+   * - 6 (21ecf7c, 294d999)
+     - parking: SCM opened before S0X closes through the interlock, cut latch, light mode in the selector,
+       junction stand-ins
+     - not run (8.91 over the first 0.6 us)
+     - stopped at 0.44 us
+     - not run
 
 The causes show in the waveforms. At k = 0.08 every overshoot comes from a VO1 half that starts from a running
 tank: the preceding VO2 half leaves freewheel but does not fill VO2, so the tank is at 0.2 A when MN closes and
@@ -283,3 +289,41 @@ Delay bench of the drawn core stops on the schematic
 626 ns, in the slow ramp that finds the off threshold (commit 788d1ff, schematic). The same bench on the
 extracted netlist runs to the end, and delay_p is judged there only. The cause was not investigated. The
 whole-circuit ad_delay bench, which uses the same method with ad_n beside ad_p, runs on the schematic.
+
+Parking circuit too slow for a whole-circuit run
+------------------------------------------------
+The parking circuit of attempt 6 ran 0.6 us of regulation_weak in 9 minutes 26 seconds on one thread (hand
+run at tt, working tree of commit 21ecf7c before its model clean-up, schematic), and 0.15 us of the same deck
+advanced about three times more slowly than the first circuit's deck started beside it on the same loaded
+machine. A 100-cycle run would take hours. regulation_strong was started with ``signoff sim signoff/hawdor.toml
+regulation_strong --corner tt`` (commit 294d999, schematic) and stopped with "timestep too small" at 0.439 us,
+with the solver in trouble on the VO1 supply meter (the selector's supply), after 780 s. load_step was started
+the same way (commit 9478a34) and stopped by hand after 8 minutes, because at that rate its 40 cycles need
+about three hours against its 30-minute limit. regulation_weak, pce and release were not run, so attempt 6
+has no figures of its own. Over the 0.6 us the error was 8.91 %: a
+cut of VO2 at 36 ns parked the tank for most of a cycle, and after the release the tank took more than a cycle
+to bring MN into conduction, so VO1 fell to 1.06 V. The cut itself worked as designed: FULL2 rose at 32 ns,
+the SCM gate was at 6 mV and the S0X gate at 1.8 V 4 ns later, and AC sat on MP's body diode at 3.2 V in
+between. The release at the falling edge at 72 ns found the coil current at -43 mA, heading for VSS, while C2
+was parked on the VO2 side, so CT fell to -1.24 V and the SCM gate was pulled to -0.54 V through its
+gate-drain capacitance. That is the excursion that the parking study predicts (control law, Parking), and it
+puts about 3.7 V between CT and VO2. Which of the new parts costs the time (the 13 pF and
+17 pF junction stand-ins with their 400 and 500 um body switches, the 800 um start switches, the SCM final
+stage, or the CT node that floats during a park) has not been found. Not fixed: the parking circuit was not adopted, and the macro keeps the fast-stop law
+of the first circuit.
+
+Cut level shifter inverted
+--------------------------
+The first netlist of the cut latch drove the selector through one inverter, so the selector saw a cut from
+t = 0 and parked the tank for the whole run (hand run of 0.4 us of regulation_weak at tt, schematic, before
+commit 21ecf7c). Fix: the latch output reaches the shift_down through two inverters.
+
+Junction stand-in diode stalls the operating point
+--------------------------------------------------
+The first load_step deck stopped in its operating point ("Transient op failed, timestep too small", trouble
+with the area diode of the stand-in for the S0X p-well junction), after 132 s (``signoff sim
+signoff/hawdor.toml load_step --corner tt``, commit f5ebfd8, schematic). The stand-in had a kit diode (the
+antenna diode model) from each switched p-well to the deep n-well beside the linear capacitor. With the deep
+n-well on VO2 that junction is reverse-biased in every state of the circuit, so the diode only carried leakage.
+Fix: the diodes were removed and the 13 pF and 17 pF capacitors stay.
+
