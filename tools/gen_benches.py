@@ -40,11 +40,12 @@ STEP_UP = 24
 CYCLES = 100
 
 # production trims of each process's nominal part at 27 C, found by `signoff sim signoff/hawdor.toml trim` and
-# `... out_trim` with --samples 0 at tt, slow_cold and fast_hot (commit 8ccf018, schematic)
+# `... out_trim` with --samples 0 at tt, slow_cold and fast_hot (commit
+# 8ccf018 for out_trim, schematic; commit ed8bb4a for trim, with ad_p extracted)
 PRODUCTION_TRIMS = {
     "tt": dict(p_on=7, p_off=7, n_on=7, n_off=7, full1=4, full2=3),
-    "ss": dict(p_on=7, p_off=7, n_on=7, n_off=7, full1=3, full2=2),
-    "ff": dict(p_on=7, p_off=7, n_on=7, n_off=7, full1=5, full2=5),
+    "ss": dict(p_on=8, p_off=8, n_on=6, n_off=6, full1=3, full2=2),
+    "ff": dict(p_on=6, p_off=6, n_on=8, n_off=8, full1=5, full2=5),
 }
 
 
