@@ -192,9 +192,8 @@ ipreset_rx rx1 ac pwl(0 {-i2:.6e} 5p 0)
 * saved: the terminals of every sg13_hv MOS for the stress figure, and the currents of the coil and supplies
 {saves}
 
-* a 0.5 ns step ceiling and looser absolute tolerances keep the solver from failing at a switch edge; a
-* charge tolerance of 0.1 pC stops the logic's small gate charges from setting the step at every edge
-.option klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* a 0.5 ns step ceiling and looser absolute tolerances keep the solver from failing at a switch edge
+.option abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .tran 1n {t_end:.6e} 0 0.5n
 .control
 set filetype=binary
@@ -262,7 +261,7 @@ def startup_deck(k=0.05, rl=1e3, t_end=40e-6):
 {link_netlist(link, k, rl, 0.0, 0.0, clock)}.ic v(vo1)=0 v(vo2)=0 v(ac)=0 v(ct)=0
 
 * as in the regulation decks
-.option klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.option abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .tran 2n {t_end:.6e} 0 0.5n
 .control
 save v(vo1) v(vo2) v(ac) v(ct) v(xdut.rstn_h) v(xdut.ovp) v(xdut.gf) v(xdut.gscm)
@@ -297,7 +296,7 @@ def startup_strong_deck(k=0.08, rl=1e4, t_end=10e-6):
 {saves}
 
 * as in the regulation decks
-.option klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.option abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .tran 2n {t_end:.6e} 0 0.5n
 .control
 set filetype=binary
