@@ -57,6 +57,20 @@ thread, with the other cores busy (hand runs at tt, commits a7f602d to 57ebc0f, 
 the cores with the other benches and take up to about 40 minutes each, so the sign-off allows each
 whole-circuit run 75 minutes. The CI time is printed by each CI run.
 
+The first 0.75 us of regulation_strong at tt took 247 s of CPU with these settings, and 10364 time points over
+the first 1.5 us, so a whole run needs roughly an hour on an idle core of this machine (hand runs of the
+signoff decks with ``rusage``, commit 4321472, schematic). Two thirds of the points sit in the 5 to 20 ns
+around each switching event, where every gate of the active-diode and driver chains switches in turn, and the
+rest are held to the 0.5 ns ceiling. Over that window, a charge tolerance of 1e-13 in place of 1e-15 cut the
+CPU time to 144 s with the same output extremes within 0.4 mV, and KLU cut another 20 %. Whole runs at tt with
+both stopped with "timestep too small" on the transmitter node tx1, regulation_strong at 4.87 us and pce at
+1.74 us, and the same with 1 pF on the transmitter nodes at 2.21 us and 1.15 us. In each case MN was still on
+as the coil current crossed zero, and the step was cut from the 0.5 ns ceiling to 1e-21 s without
+convergence. A 1 ns ceiling, reltol 3e-4 and a charge tolerance of 1e-12 stopped the same way within the first
+0.75 us, and trtol 20 moved the VO1 peak by 13 mV. Runs at a charge tolerance of 1e-14 with KLU had not
+finished after 28 minutes at tt. None of these settings was adopted, so the decks keep the settings that
+finish at tt, and no whole-circuit run comes near ten minutes. Not fixed.
+
 Cold start stalls below the reset release
 -----------------------------------------
 From empty outputs at k = 0.05 and 1 kohm, VO2 peaked at 0.95 V after 3.7 us and sat at 0.90 V at 12 us with
