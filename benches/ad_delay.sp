@@ -2,6 +2,8 @@ ad_delay: active-diode decision and driver delay into the power-switch gates
 
 * supplies
 vdda vdda 0 {vdd}
+vddan vddan 0 {vdd}
+vddap vddap 0 {vdd}
 vdrv vdrv 0 {vdd}
 vo2 vo2 0 {vdd}
 vo1 vo1 0 {vdd_logic}
@@ -44,8 +46,8 @@ eacp acps vo2 acns 0 -1
 racp acps acp 10
 
 * chains, codes at 7
-xn acn 0 vdda vdrv vlp vln vbn vbp en blk full fast 0 vdda vdda vdda 0 vdda vdda vdda drvb onn ad_n
-xp acp vo2 0 vdda vdrv vlp vln vbn vbp en blk full fast 0 vdda vdda vdda 0 vdda vdda vdda drv onp ad_p
+xn acn 0 vddan vdrv vlp vln vbn vbp en blk full fast 0 vdda vdda vdda 0 vdda vdda vdda drvb onn ad_n
+xp acp vo2 0 vddap vdrv vlp vln vbn vbp en blk full fast 0 vdda vdda vdda 0 vdda vdda vdda drv onp ad_p
 
 * loads: each chain drives its own power stage, the other switches held off
 xsn 0 vo1 vo1 vo2 0 vdrv drvb 0 vdrv gn gpx gfx vdrv power_stage
@@ -53,6 +55,7 @@ xsp vo2 vo1 vo1 vo2 0 vdrv vdrv drv vdrv gnx gp gfy vdrv power_stage
 
 .option method=gear reltol=1e-4
 .save v(acn) v(acp) v(vo2) v(gn) v(gp) v(mid) v(onn) v(onp) v(fast) v(xn.cmp) v(xp.cmp) v(xn.x) v(xp.x)
+.save i(vddan) i(vddap)
 
 .control
 set num_threads=1
@@ -139,6 +142,14 @@ if p_off_ns > p_on_ns
 end
 echo "n_delay_ns = $&n_delay"
 echo "p_delay_ns = $&p_delay"
+
+* idle supply of each chain, armed, input steady 60 mV past its rail
+meas tran n_idle avg i(vddan) from=200n to=300n
+meas tran p_idle avg i(vddap) from=200n to=300n
+let n_ua = -n_idle * 1e6
+let p_ua = -p_idle * 1e6
+echo "ad_n_ua = $&n_ua"
+echo "ad_p_ua = $&p_ua"
 .endc
 
 .end

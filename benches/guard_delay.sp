@@ -38,6 +38,7 @@ meas tran tn0 when v(ac)=-0.4 fall=2
 meas tran tn1 when v(trn)=$&half rise=2
 meas tran tp0 when v(ac)=$&upper rise=2
 meas tran tp1 when v(trp)=$&half rise=2
+* idle supply of both detectors, AC inside the rails
 meas tran idle avg i(vdda) from=2.1u to=2.4u
 meas tran trn_idle max v(trn) from=2.1u to=5u
 meas tran trp_idle max v(trp) from=0u to=2.4u
@@ -60,7 +61,7 @@ else
   echo "trp_trip_mv = $&upper_mv"
   echo "trn_quiet_v = $&trn_idle"
   echo "trp_quiet_v = $&trp_idle"
-  echo "supply_ua = $&supply"
+  echo "guard_ua = $&supply"
 end
 .endc
 

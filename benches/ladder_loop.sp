@@ -39,8 +39,11 @@ echo "probe_kohm = $&rk"
 alterparam idc=0
 alterparam ipair=1
 reset
-op
-let ladder_ua = i(vdda) * -1e6
+
+* supply with the loop closed, averaged over the second microsecond
+tran 10n 2u
+meas tran ladder_current avg i(vdda) from=1u to=2u
+let ladder_ua = ladder_current * -1e6
 set supply = "$&ladder_ua"
 ac dec 40 10 1g
 let vy = v(xdut.vr)
@@ -72,7 +75,7 @@ else
   let ugf = crossover / 1e6
   echo "unity_gain_mhz = $&ugf"
   echo "loop_gain_db = $&dcgain"
-  echo "supply_ua = $supply"
+  echo "ladder_bias_ua = $supply"
 end
 .endc
 

@@ -53,6 +53,7 @@ meas tran t1 when v(vo1)=1.205 rise=2
 meas tran f1 when v(full1)=$&half rise=2
 meas tran t2 when v(vo2)=2.510 rise=2
 meas tran f2 when v(full2)=$&half rise=2
+* idle supply of both comparators, before the first ramp
 meas tran idle avg i(vdda) from=0.1u to=0.2u
 if up1 < 0 or up2 < 0 or dn1 < 0 or dn2 < 0 or t1 < 0 or t2 < 0 or f1 < t1 or f2 < t2
   echo "error: a comparator event was not found"
@@ -75,7 +76,7 @@ else
   echo "vo2_delay_ns = $&d2"
   echo "vo1_hysteresis_mv = $&h1"
   echo "vo2_hysteresis_mv = $&h2"
-  echo "supply_ua = $&supply"
+  echo "out_comp_ua = $&supply"
 end
 .endc
 

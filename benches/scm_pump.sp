@@ -55,6 +55,7 @@ let loss_uw = tank_loss * 1e6
 let drv_ua = -vdrv_current * 1e6
 echo "released_loss_uw = $&loss_uw"
 echo "released_vdrv_ua = $&drv_ua"
+echo "scm_pump_ua = $&drv_ua"
 .endc
 
 .end

@@ -2,14 +2,16 @@ level shifters, delay from 1.2 V logic to 2.5 V logic and back
 
 vdda vdda 0 {vdd}
 vddl vddl 0 {vdd_logic}
+vddl_up vddl_up 0 {vdd_logic}
+vload vload 0 {vdd}
 
 * up: a 1.2 V logic source with 1 kohm and 1 ns edges
 vup up_source 0 pulse(0 {vdd_logic} 20n 1n 1n 99n 200n)
 rup up_source up_in 1k
-xup up_in up_out vddl vdda 0 shift_up
+xup up_in up_out vddl_up vdda 0 shift_up
 
 * next stage: a logic input inside an analog block
-xupload_p up_load up_out vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1
+xupload_p up_load up_out vload vload sg13_hv_pmos w=2u l=0.4u ng=1
 xupload_n up_load up_out 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 cup up_out 0 10f
 
@@ -23,7 +25,7 @@ cdown down_out 0 10f
 
 .control
 set num_threads=1
-save v(vdda) v(vddl) v(up_in) v(up_out) v(down_in) v(down_out)
+save v(vdda) v(vddl) v(up_in) v(up_out) v(down_in) v(down_out) i(vdda) i(vddl_up) i(vddl)
 tran 10p 400n
 let high = v(vdda)[length(v(vdda)) - 1] / 2
 let low = v(vddl)[length(v(vddl)) - 1] / 2
@@ -43,6 +45,15 @@ else
   echo "up_delay_ns = $&up_delay"
   echo "down_delay_ns = $&down_delay"
 end
+
+* supply over the second period, both edges included
+meas tran up_high avg i(vdda) from=200n to=400n
+meas tran up_low avg i(vddl_up) from=200n to=400n
+meas tran down_low avg i(vddl) from=200n to=400n
+let up_ua = -(up_high + up_low) * 1e6
+let down_ua = -down_low * 1e6
+echo "shift_up_ua = $&up_ua"
+echo "shift_down_ua = $&down_ua"
 quit
 .endc
 

@@ -16,7 +16,7 @@ xad_p AC VO2 VSS VDDA VDRV vlp vln vbn vbp en_p_h fon full2 fast_h
 xfw fw_h ovp trn trp rstn_h gn gp gf VDRV VSS fdrvb fon fw_driver
 
 * bias, references and sensing
-xbias VDDA VSS VO1 vbn vbp rstn_h ovp bias_por
+xbias VDDA VSS VO1 vbn vbp rstn_h ovp VREF bias_por
 xladder VDDA VSS VREF vbn vbp vlp vln ladder_bias
 xcomp1 VO1 VREF VDDA VSS vbn vbp TRIM_FULL14 TRIM_FULL13 TRIM_FULL12 TRIM_FULL11 TRIM_FULL10 full1 out_comp
 xdivider VO2 VSS div2 vo2_divider

@@ -12,6 +12,7 @@ C {opin.sym} -200 120 0 0 {name=p4 lab=VBN}
 C {opin.sym} -200 160 0 0 {name=p5 lab=VBP}
 C {opin.sym} -200 200 0 0 {name=p6 lab=RSTN}
 C {opin.sym} -200 240 0 0 {name=p7 lab=OVP}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=VREF}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
@@ -40,177 +41,315 @@ C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RS model=rppd w=0.5u l=190u body=VSS spi
 C {lab_pin.sym} 1040 -30 0 0 {name=l17 sig_type=std_logic lab=deg}
 C {lab_pin.sym} 1040 30 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {rppd: 1 uA at tt, narrower spread than rhigh} 1000 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MSU1 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MSU l=80u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l19 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1280 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 -30 0 1 {name=l21 sig_type=std_logic lab=kmid}
+C {lab_pin.sym} 1320 -30 0 1 {name=l21 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1320 0 0 1 {name=l22 sig_type=std_logic lab=VDDA}
-T {start-up pull-up: tens of nA} 1260 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=MSU2 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 30 0 1 {name=l23 sig_type=std_logic lab=kmid}
-C {lab_pin.sym} 1540 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1580 -30 0 1 {name=l25 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1580 0 0 1 {name=l26 sig_type=std_logic lab=VDDA}
-T {start-up pull-up} 1520 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 0 0 0 {name=MSD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 -30 0 1 {name=l27 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1800 0 0 0 {name=l28 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1840 30 0 1 {name=l29 sig_type=std_logic lab=VSS}
+T {one long pull-up, tens of nA; no inner node to float} 1260 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MSD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 1 {name=l23 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1540 0 0 0 {name=l24 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1580 30 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
+T {kick off once bias runs} 1520 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 0 0 0 {name=MSK l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 -30 0 1 {name=l27 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1800 0 0 0 {name=l28 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1840 30 0 1 {name=l29 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1840 0 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {kick off once bias runs} 1780 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MSK l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l31 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} -20 200 0 0 {name=l32 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 200 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {start-up injector} -40 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 200 0 0 {name=CK model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 170 0 0 {name=l35 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 260 230 0 1 {name=l36 sig_type=std_logic lab=kick}
-T {kick follows a fast supply edge} 220 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 520 200 0 0 {name=RT model=rhigh w=0.5u l=585u body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 170 0 0 {name=l37 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 520 230 0 1 {name=l38 sig_type=std_logic lab=tapa}
-T {divider top: 1 uA in all} 480 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 780 200 0 0 {name=RM model=rhigh w=0.5u l=53u body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 170 0 0 {name=l39 sig_type=std_logic lab=tapa}
-C {lab_pin.sym} 780 230 0 1 {name=l40 sig_type=std_logic lab=tapo}
-T {reset tap} 740 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1040 200 0 0 {name=RB model=rhigh w=0.5u l=252u body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 170 0 0 {name=l41 sig_type=std_logic lab=tapo}
-C {lab_pin.sym} 1040 230 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {over-voltage tap} 1000 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=MA l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 1 {name=l43 sig_type=std_logic lab=lowa}
-C {lab_pin.sym} 1280 200 0 0 {name=l44 sig_type=std_logic lab=tapa}
-C {lab_pin.sym} 1320 230 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 200 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {one unit, trips near 1 uA} 1260 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1560 200 0 0 {name=RLA1 model=rhigh w=0.5u l=600u body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 170 0 0 {name=l47 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1560 230 0 1 {name=l48 sig_type=std_logic lab=ha}
-T {load from the supply itself, so the bias start does not matter} 1520 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1820 200 0 0 {name=RLA2 model=rhigh w=0.5u l=300u body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1820 170 0 0 {name=l49 sig_type=std_logic lab=ha}
-C {lab_pin.sym} 1820 230 0 1 {name=l50 sig_type=std_logic lab=lowa}
-T {added after release: hysteresis} 1780 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MHA l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l51 sig_type=std_logic lab=lowa}
-C {lab_pin.sym} -20 400 0 0 {name=l52 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} 20 370 0 1 {name=l53 sig_type=std_logic lab=ha}
-C {lab_pin.sym} 20 400 0 1 {name=l54 sig_type=std_logic lab=VDDA}
-T {shorts hysteresis resistor until release} -40 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CA model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 370 0 0 {name=l55 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 260 430 0 1 {name=l56 sig_type=std_logic lab=lowa}
-T {holds not-ready on a fast supply edge} 220 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 400 0 0 {name=MB l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 370 0 1 {name=l57 sig_type=std_logic lab=lowb}
-C {lab_pin.sym} 500 400 0 0 {name=l58 sig_type=std_logic lab=VO1}
-C {lab_pin.sym} 540 430 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 400 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {weak: trips near 1 V} 480 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 780 400 0 0 {name=RLB1 model=rhigh w=0.5u l=600u body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 370 0 0 {name=l61 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 780 430 0 1 {name=l62 sig_type=std_logic lab=hb}
-T {load} 740 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1040 400 0 0 {name=RLB2 model=rhigh w=0.5u l=300u body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 370 0 0 {name=l63 sig_type=std_logic lab=hb}
-C {lab_pin.sym} 1040 430 0 1 {name=l64 sig_type=std_logic lab=lowb}
-T {hysteresis} 1000 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 400 0 0 {name=MHB l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 430 0 1 {name=l65 sig_type=std_logic lab=lowb}
-C {lab_pin.sym} 1280 400 0 0 {name=l66 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} 1320 370 0 1 {name=l67 sig_type=std_logic lab=hb}
-C {lab_pin.sym} 1320 400 0 1 {name=l68 sig_type=std_logic lab=VDDA}
-T {shorts hysteresis resistor until release} 1260 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 400 0 0 {name=CB model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 370 0 0 {name=l69 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1560 430 0 1 {name=l70 sig_type=std_logic lab=lowb}
-T {holds not-ready on a fast supply edge} 1520 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 400 0 0 {name=MO l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 370 0 1 {name=l71 sig_type=std_logic lab=lowo}
-C {lab_pin.sym} 1800 400 0 0 {name=l72 sig_type=std_logic lab=tapo}
-C {lab_pin.sym} 1840 430 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1840 400 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {one unit} 1780 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RLO model=rhigh w=0.5u l=600u body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 0 {name=l75 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 0 630 0 1 {name=l76 sig_type=std_logic lab=lowo}
-T {load} -40 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 600 0 0 {name=CO model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 570 0 0 {name=l77 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 260 630 0 1 {name=l78 sig_type=std_logic lab=lowo}
-T {holds the detector quiet on a fast supply edge} 220 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 600 0 0 {name=MRP1 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 1 {name=l79 sig_type=std_logic lab=rs1}
-C {lab_pin.sym} 500 600 0 0 {name=l80 sig_type=std_logic lab=lowa}
-C {lab_pin.sym} 540 570 0 1 {name=l81 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 540 600 0 1 {name=l82 sig_type=std_logic lab=VDDA}
-T {logic} 480 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 600 0 0 {name=MRP2 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 630 0 1 {name=l83 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 760 600 0 0 {name=l84 sig_type=std_logic lab=lowb}
-C {lab_pin.sym} 800 570 0 1 {name=l85 sig_type=std_logic lab=rs1}
-C {lab_pin.sym} 800 600 0 1 {name=l86 sig_type=std_logic lab=VDDA}
-T {logic} 740 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 600 0 0 {name=MRN1 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 1 {name=l87 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 1020 600 0 0 {name=l88 sig_type=std_logic lab=lowa}
-C {lab_pin.sym} 1060 630 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 600 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {logic} 1000 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=MRN2 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 1 {name=l91 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 1280 600 0 0 {name=l92 sig_type=std_logic lab=lowb}
-C {lab_pin.sym} 1320 630 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 600 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {logic} 1260 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 600 0 0 {name=MIP1 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 630 0 1 {name=l95 sig_type=std_logic lab=readyb}
-C {lab_pin.sym} 1540 600 0 0 {name=l96 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 1580 570 0 1 {name=l97 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1580 600 0 1 {name=l98 sig_type=std_logic lab=VDDA}
-T {logic} 1520 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 600 0 0 {name=MIN1 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 570 0 1 {name=l99 sig_type=std_logic lab=readyb}
-C {lab_pin.sym} 1800 600 0 0 {name=l100 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 1840 630 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1840 600 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {logic} 1780 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MIP2 l=0.45u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 830 0 1 {name=l103 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} -20 800 0 0 {name=l104 sig_type=std_logic lab=readyb}
-C {lab_pin.sym} 20 770 0 1 {name=l105 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 800 0 1 {name=l106 sig_type=std_logic lab=VDDA}
-T {output: drives reset fan-out} -40 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=MIN2 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 770 0 1 {name=l107 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} 240 800 0 0 {name=l108 sig_type=std_logic lab=readyb}
-C {lab_pin.sym} 280 830 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 800 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {output} 220 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MOP1 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 830 0 1 {name=l111 sig_type=std_logic lab=os1}
-C {lab_pin.sym} 500 800 0 0 {name=l112 sig_type=std_logic lab=lowo}
-C {lab_pin.sym} 540 770 0 1 {name=l113 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 540 800 0 1 {name=l114 sig_type=std_logic lab=VDDA}
-T {logic} 480 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 800 0 0 {name=MOP2 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 830 0 1 {name=l115 sig_type=std_logic lab=OVP}
-C {lab_pin.sym} 760 800 0 0 {name=l116 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} 800 770 0 1 {name=l117 sig_type=std_logic lab=os1}
-C {lab_pin.sym} 800 800 0 1 {name=l118 sig_type=std_logic lab=VDDA}
-T {logic} 740 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 800 0 0 {name=MON1 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 770 0 1 {name=l119 sig_type=std_logic lab=OVP}
-C {lab_pin.sym} 1020 800 0 0 {name=l120 sig_type=std_logic lab=lowo}
-C {lab_pin.sym} 1060 830 0 1 {name=l121 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 800 0 1 {name=l122 sig_type=std_logic lab=VSS}
-T {logic} 1000 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 800 0 0 {name=MON2 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 770 0 1 {name=l123 sig_type=std_logic lab=OVP}
-C {lab_pin.sym} 1280 800 0 0 {name=l124 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} 1320 830 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 800 0 1 {name=l126 sig_type=std_logic lab=VSS}
-T {logic} 1260 845 0 0 0.2 0.2 {}
+T {start-up injector} 1780 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CK model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 170 0 0 {name=l31 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 0 230 0 1 {name=l32 sig_type=std_logic lab=kick}
+T {kick follows a fast supply edge} -40 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 260 200 0 0 {name=RV1 model=rhigh w=0.5u l=800u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 170 0 0 {name=l33 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 260 230 0 1 {name=l34 sig_type=std_logic lab=half}
+T {VREF/2 for all three comparators, 0.25 uA from VREF} 220 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 520 200 0 0 {name=RV2 model=rhigh w=0.5u l=800u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 170 0 0 {name=l35 sig_type=std_logic lab=half}
+C {lab_pin.sym} 520 230 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {matched to RV1} 480 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 780 200 0 0 {name=RB model=rhigh w=0.5u l=1040u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 170 0 0 {name=l37 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 780 230 0 1 {name=l38 sig_type=std_logic lab=tapr}
+T {release string in 130 um units: 8 above the tap} 740 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 200 0 0 {name=RD model=rhigh w=0.5u l=390u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 170 0 0 {name=l39 sig_type=std_logic lab=tapr}
+C {lab_pin.sym} 1040 230 0 1 {name=l40 sig_type=std_logic lab=bot2}
+T {3 units: tap 3/11, 2.2 V} 1000 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1300 200 0 0 {name=RH model=rhigh w=0.5u l=130u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 170 0 0 {name=l41 sig_type=std_logic lab=bot2}
+C {lab_pin.sym} 1300 230 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {1 unit added at release: reset again below 1.8 V} 1260 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 200 0 0 {name=MH2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 170 0 1 {name=l43 sig_type=std_logic lab=bot2}
+C {lab_pin.sym} 1540 200 0 0 {name=l44 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 1580 230 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 200 0 1 {name=l46 sig_type=std_logic lab=VSS}
+T {shorts RH until release} 1520 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1820 200 0 0 {name=RO1 model=rhigh w=0.5u l=1100u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1820 170 0 0 {name=l47 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1820 230 0 1 {name=l48 sig_type=std_logic lab=tapo}
+T {own over-voltage string, so the release hysteresis never moves it} 1780 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=RO2 model=rhigh w=0.5u l=330u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 0 {name=l49 sig_type=std_logic lab=tapo}
+C {lab_pin.sym} 0 430 0 1 {name=l50 sig_type=std_logic lab=VSS}
+T {tap 3/13, 2.6 V} -40 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 260 400 0 0 {name=RE model=rhigh w=0.5u l=240u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 370 0 0 {name=l51 sig_type=std_logic lab=VO1}
+C {lab_pin.sym} 260 430 0 1 {name=l52 sig_type=std_logic lab=tap1}
+T {VO1 string in 60 um units: 4 above the tap} 220 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 520 400 0 0 {name=RF model=rhigh w=0.5u l=360u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 370 0 0 {name=l53 sig_type=std_logic lab=tap1}
+C {lab_pin.sym} 520 430 0 1 {name=l54 sig_type=std_logic lab=bot1}
+T {6 units: tap 0.6 of VO1, 1.0 V} 480 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 780 400 0 0 {name=RG model=rhigh w=0.5u l=360u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 370 0 0 {name=l55 sig_type=std_logic lab=bot1}
+C {lab_pin.sym} 780 430 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {6 units added at release: reset again below 0.8 V} 740 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 400 0 0 {name=MH1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 370 0 1 {name=l57 sig_type=std_logic lab=bot1}
+C {lab_pin.sym} 1020 400 0 0 {name=l58 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 1060 430 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 400 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {shorts RG until release} 1000 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 400 0 0 {name=MTR l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 430 0 1 {name=l61 sig_type=std_logic lab=csr}
+C {lab_pin.sym} 1280 400 0 0 {name=l62 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1320 370 0 1 {name=l63 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1320 400 0 1 {name=l64 sig_type=std_logic lab=VDDA}
+T {tail: one unit} 1260 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 400 0 0 {name=MAR l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 430 0 1 {name=l65 sig_type=std_logic lab=cdr}
+C {lab_pin.sym} 1540 400 0 0 {name=l66 sig_type=std_logic lab=tapr}
+C {lab_pin.sym} 1580 370 0 1 {name=l67 sig_type=std_logic lab=csr}
+C {lab_pin.sym} 1580 400 0 1 {name=l68 sig_type=std_logic lab=csr}
+T {pair on its own well: input near 0.6 V at VDDA down to 1.8 V} 1520 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 400 0 0 {name=MBR l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 430 0 1 {name=l69 sig_type=std_logic lab=cor}
+C {lab_pin.sym} 1800 400 0 0 {name=l70 sig_type=std_logic lab=half}
+C {lab_pin.sym} 1840 370 0 1 {name=l71 sig_type=std_logic lab=csr}
+C {lab_pin.sym} 1840 400 0 1 {name=l72 sig_type=std_logic lab=csr}
+T {pair} 1780 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MDR l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l73 sig_type=std_logic lab=cdr}
+C {lab_pin.sym} -20 600 0 0 {name=l74 sig_type=std_logic lab=cdr}
+C {lab_pin.sym} 20 630 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {mirror load} -40 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 600 0 0 {name=MMR l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 570 0 1 {name=l77 sig_type=std_logic lab=cor}
+C {lab_pin.sym} 240 600 0 0 {name=l78 sig_type=std_logic lab=cdr}
+C {lab_pin.sym} 280 630 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 600 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {mirror load} 220 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MGR l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 570 0 1 {name=l81 sig_type=std_logic lab=lowr}
+C {lab_pin.sym} 500 600 0 0 {name=l82 sig_type=std_logic lab=cor}
+C {lab_pin.sym} 540 630 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 600 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {twice the mirror at twice its current: no systematic offset} 480 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 600 0 0 {name=MLR l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 630 0 1 {name=l85 sig_type=std_logic lab=lowr}
+C {lab_pin.sym} 760 600 0 0 {name=l86 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 800 570 0 1 {name=l87 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 800 600 0 1 {name=l88 sig_type=std_logic lab=VDDA}
+T {one unit: low is high while the tap is below VREF/2} 740 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MTO l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 630 0 1 {name=l89 sig_type=std_logic lab=cso}
+C {lab_pin.sym} 1020 600 0 0 {name=l90 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1060 570 0 1 {name=l91 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1060 600 0 1 {name=l92 sig_type=std_logic lab=VDDA}
+T {tail} 1000 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 600 0 0 {name=MAO l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 630 0 1 {name=l93 sig_type=std_logic lab=cdo}
+C {lab_pin.sym} 1280 600 0 0 {name=l94 sig_type=std_logic lab=tapo}
+C {lab_pin.sym} 1320 570 0 1 {name=l95 sig_type=std_logic lab=cso}
+C {lab_pin.sym} 1320 600 0 1 {name=l96 sig_type=std_logic lab=cso}
+T {pair} 1260 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 600 0 0 {name=MBO l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 630 0 1 {name=l97 sig_type=std_logic lab=coo}
+C {lab_pin.sym} 1540 600 0 0 {name=l98 sig_type=std_logic lab=half}
+C {lab_pin.sym} 1580 570 0 1 {name=l99 sig_type=std_logic lab=cso}
+C {lab_pin.sym} 1580 600 0 1 {name=l100 sig_type=std_logic lab=cso}
+T {pair} 1520 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 600 0 0 {name=MDO l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 570 0 1 {name=l101 sig_type=std_logic lab=cdo}
+C {lab_pin.sym} 1800 600 0 0 {name=l102 sig_type=std_logic lab=cdo}
+C {lab_pin.sym} 1840 630 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1840 600 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {mirror load} 1780 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MMO l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l105 sig_type=std_logic lab=coo}
+C {lab_pin.sym} -20 800 0 0 {name=l106 sig_type=std_logic lab=cdo}
+C {lab_pin.sym} 20 830 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 800 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {mirror load} -40 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=MGO l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 770 0 1 {name=l109 sig_type=std_logic lab=lowo}
+C {lab_pin.sym} 240 800 0 0 {name=l110 sig_type=std_logic lab=coo}
+C {lab_pin.sym} 280 830 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 800 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {second stage} 220 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MLO l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 830 0 1 {name=l113 sig_type=std_logic lab=lowo}
+C {lab_pin.sym} 500 800 0 0 {name=l114 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 540 770 0 1 {name=l115 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 540 800 0 1 {name=l116 sig_type=std_logic lab=VDDA}
+T {second stage load} 480 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 800 0 0 {name=MT1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 830 0 1 {name=l117 sig_type=std_logic lab=cs1}
+C {lab_pin.sym} 760 800 0 0 {name=l118 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 800 770 0 1 {name=l119 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 800 800 0 1 {name=l120 sig_type=std_logic lab=VDDA}
+T {tail} 740 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 800 0 0 {name=MA1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 830 0 1 {name=l121 sig_type=std_logic lab=cd1}
+C {lab_pin.sym} 1020 800 0 0 {name=l122 sig_type=std_logic lab=tap1}
+C {lab_pin.sym} 1060 770 0 1 {name=l123 sig_type=std_logic lab=cs1}
+C {lab_pin.sym} 1060 800 0 1 {name=l124 sig_type=std_logic lab=cs1}
+T {pair} 1000 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 800 0 0 {name=MB1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 830 0 1 {name=l125 sig_type=std_logic lab=co1}
+C {lab_pin.sym} 1280 800 0 0 {name=l126 sig_type=std_logic lab=half}
+C {lab_pin.sym} 1320 770 0 1 {name=l127 sig_type=std_logic lab=cs1}
+C {lab_pin.sym} 1320 800 0 1 {name=l128 sig_type=std_logic lab=cs1}
+T {pair} 1260 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 800 0 0 {name=MD1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 770 0 1 {name=l129 sig_type=std_logic lab=cd1}
+C {lab_pin.sym} 1540 800 0 0 {name=l130 sig_type=std_logic lab=cd1}
+C {lab_pin.sym} 1580 830 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 800 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {mirror load} 1520 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 800 0 0 {name=MM1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 770 0 1 {name=l133 sig_type=std_logic lab=co1}
+C {lab_pin.sym} 1800 800 0 0 {name=l134 sig_type=std_logic lab=cd1}
+C {lab_pin.sym} 1840 830 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1840 800 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {mirror load} 1780 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MG1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l137 sig_type=std_logic lab=low1}
+C {lab_pin.sym} -20 1000 0 0 {name=l138 sig_type=std_logic lab=co1}
+C {lab_pin.sym} 20 1030 0 1 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1000 0 1 {name=l140 sig_type=std_logic lab=VSS}
+T {second stage} -40 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1000 0 0 {name=ML1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1030 0 1 {name=l141 sig_type=std_logic lab=low1}
+C {lab_pin.sym} 240 1000 0 0 {name=l142 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 280 970 0 1 {name=l143 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 280 1000 0 1 {name=l144 sig_type=std_logic lab=VDDA}
+T {second stage load} 220 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1000 0 0 {name=MOK l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 970 0 1 {name=l145 sig_type=std_logic lab=biasb}
+C {lab_pin.sym} 500 1000 0 0 {name=l146 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 540 1030 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1000 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {one unit against a third of one: low once the bias runs} 480 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1000 0 0 {name=MUK l=80u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1030 0 1 {name=l149 sig_type=std_logic lab=biasb}
+C {lab_pin.sym} 760 1000 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 970 0 1 {name=l151 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 800 1000 0 1 {name=l152 sig_type=std_logic lab=VDDA}
+T {tens of nA: holds reset while the bias is dead} 740 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1000 0 0 {name=COK model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 970 0 0 {name=l153 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1040 1030 0 1 {name=l154 sig_type=std_logic lab=biasb}
+T {holds reset on a fast supply edge} 1000 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1000 0 0 {name=MRP1 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1030 0 1 {name=l155 sig_type=std_logic lab=rs1}
+C {lab_pin.sym} 1280 1000 0 0 {name=l156 sig_type=std_logic lab=lowr}
+C {lab_pin.sym} 1320 970 0 1 {name=l157 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1320 1000 0 1 {name=l158 sig_type=std_logic lab=VDDA}
+T {logic} 1260 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1000 0 0 {name=MRP2 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1030 0 1 {name=l159 sig_type=std_logic lab=rs2}
+C {lab_pin.sym} 1540 1000 0 0 {name=l160 sig_type=std_logic lab=low1}
+C {lab_pin.sym} 1580 970 0 1 {name=l161 sig_type=std_logic lab=rs1}
+C {lab_pin.sym} 1580 1000 0 1 {name=l162 sig_type=std_logic lab=VDDA}
+T {logic} 1520 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1000 0 0 {name=MRP3 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 1030 0 1 {name=l163 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1800 1000 0 0 {name=l164 sig_type=std_logic lab=biasb}
+C {lab_pin.sym} 1840 970 0 1 {name=l165 sig_type=std_logic lab=rs2}
+C {lab_pin.sym} 1840 1000 0 1 {name=l166 sig_type=std_logic lab=VDDA}
+T {logic} 1780 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MRN1 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l167 sig_type=std_logic lab=ready}
+C {lab_pin.sym} -20 1200 0 0 {name=l168 sig_type=std_logic lab=lowr}
+C {lab_pin.sym} 20 1230 0 1 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1200 0 1 {name=l170 sig_type=std_logic lab=VSS}
+T {logic} -40 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1200 0 0 {name=MRN2 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1170 0 1 {name=l171 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 240 1200 0 0 {name=l172 sig_type=std_logic lab=low1}
+C {lab_pin.sym} 280 1230 0 1 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 1200 0 1 {name=l174 sig_type=std_logic lab=VSS}
+T {logic} 220 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1200 0 0 {name=MRN3 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1170 0 1 {name=l175 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 500 1200 0 0 {name=l176 sig_type=std_logic lab=biasb}
+C {lab_pin.sym} 540 1230 0 1 {name=l177 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1200 0 1 {name=l178 sig_type=std_logic lab=VSS}
+T {logic} 480 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1200 0 0 {name=MIP1 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1230 0 1 {name=l179 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 760 1200 0 0 {name=l180 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 800 1170 0 1 {name=l181 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 800 1200 0 1 {name=l182 sig_type=std_logic lab=VDDA}
+T {logic} 740 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1200 0 0 {name=MIN1 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 1 {name=l183 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 1020 1200 0 0 {name=l184 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1060 1230 0 1 {name=l185 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 1200 0 1 {name=l186 sig_type=std_logic lab=VSS}
+T {logic} 1000 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1200 0 0 {name=MIP2 l=0.45u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1230 0 1 {name=l187 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 1280 1200 0 0 {name=l188 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 1320 1170 0 1 {name=l189 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1320 1200 0 1 {name=l190 sig_type=std_logic lab=VDDA}
+T {output: drives reset fan-out} 1260 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1200 0 0 {name=MIN2 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1170 0 1 {name=l191 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 1540 1200 0 0 {name=l192 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 1580 1230 0 1 {name=l193 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1200 0 1 {name=l194 sig_type=std_logic lab=VSS}
+T {output} 1520 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1200 0 0 {name=MOP1 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 1230 0 1 {name=l195 sig_type=std_logic lab=os1}
+C {lab_pin.sym} 1800 1200 0 0 {name=l196 sig_type=std_logic lab=lowo}
+C {lab_pin.sym} 1840 1170 0 1 {name=l197 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1840 1200 0 1 {name=l198 sig_type=std_logic lab=VDDA}
+T {logic} 1780 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MOP2 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l199 sig_type=std_logic lab=os2}
+C {lab_pin.sym} -20 1400 0 0 {name=l200 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 20 1370 0 1 {name=l201 sig_type=std_logic lab=os1}
+C {lab_pin.sym} 20 1400 0 1 {name=l202 sig_type=std_logic lab=VDDA}
+T {logic} -40 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1400 0 0 {name=MOP3 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1430 0 1 {name=l203 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 240 1400 0 0 {name=l204 sig_type=std_logic lab=biasb}
+C {lab_pin.sym} 280 1370 0 1 {name=l205 sig_type=std_logic lab=os2}
+C {lab_pin.sym} 280 1400 0 1 {name=l206 sig_type=std_logic lab=VDDA}
+T {logic} 220 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1400 0 0 {name=MON1 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1370 0 1 {name=l207 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 500 1400 0 0 {name=l208 sig_type=std_logic lab=lowo}
+C {lab_pin.sym} 540 1430 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1400 0 1 {name=l210 sig_type=std_logic lab=VSS}
+T {logic} 480 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1400 0 0 {name=MON2 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1370 0 1 {name=l211 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 760 1400 0 0 {name=l212 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 800 1430 0 1 {name=l213 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 1400 0 1 {name=l214 sig_type=std_logic lab=VSS}
+T {logic} 740 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1400 0 0 {name=MON3 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1370 0 1 {name=l215 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 1020 1400 0 0 {name=l216 sig_type=std_logic lab=biasb}
+C {lab_pin.sym} 1060 1430 0 1 {name=l217 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 1400 0 1 {name=l218 sig_type=std_logic lab=VSS}
+T {logic} 1000 1445 0 0 0.2 0.2 {}
