@@ -53,14 +53,11 @@ build/%/run.sp: benches/%.sp netlists selector
 	  tail -n +2 $< | sed -e 's|\$$ROOT|$(abspath .)|' -e 's|^\.control|.control\nset num_threads=1|'; \
 	} > $@
 
-startup: build/startup/run.sp
-	cd build/startup && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
-	  status=$$?; grep -E '^(settle_us|release|vo2_peak|vo1_end|vo2_end)' run.log; exit $$status
-
-# judged from reset release to the end; a run cut short by the solver is reported, never passed
-startup_strong: build/startup_strong/run.sp
-	cd build/startup_strong && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
+# judged from t = 0 to the end; a run cut short by the solver is reported, never passed
+startup startup_strong: %: build/%/run.sp
+	cd build/$* && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
 	  grep -o -m 1 -i 'timestep too small; time = [0-9.e+-]*' run.log; \
+	  grep -E '^(settle_us|release|vo2_peak|vo1_end|vo2_end)' run.log; \
 	  $(PYTHON) $(abspath tools/startup_post.py) --deck run.sp --raw run.raw
 
 .PRECIOUS: build/%/run.sp

@@ -73,15 +73,60 @@ def test_falling_reset_is_not_a_release():
         startup_post.release_time(time, np.linspace(2.5, 0, 11))
 
 
-def test_peaks_before_release_do_not_count(tmp_path):
+def test_output_peaks_before_release_do_not_count(tmp_path):
     vectors = start()
     vectors["vo1"][at(vectors, 1e-6)] = 1.4
     vectors["vo2"][at(vectors, 1.5e-6)] = 2.9
-    vectors["vdd"][at(vectors, 1e-6)] = 4.0
     figures, outcome, _ = startup_post.judge(vectors, devices(tmp_path), T_STOP)
     assert figures["vo1_max"] == pytest.approx(1.2)
     assert figures["vo2_max"] == pytest.approx(2.5)
     assert outcome == "pass"
+
+
+def test_stress_before_release_counts(tmp_path):
+    vectors = start()
+    vectors["vdd"][at(vectors, 1e-6)] = 4.0
+    figures, outcome, reasons = startup_post.judge(vectors, devices(tmp_path), T_STOP)
+    assert figures["stress_v"] == pytest.approx(3.4)
+    assert figures["stress_before_release_v"] == pytest.approx(3.4)
+    assert figures["stress_device"] == "xdut.xb.xm1"
+    assert outcome == "fail"
+    assert any("3.4000 V on xdut.xb.xm1" in reason for reason in reasons)
+
+
+@pytest.mark.parametrize("first, second, before", [(3.8, 3.95, 3.2), (3.95, 3.8, 3.35)])
+def test_worst_stress_across_release_in_either_order(tmp_path, first, second, before):
+    vectors = start()
+    vectors["vdd"][at(vectors, 1e-6)] = first
+    vectors["vdd"][at(vectors, 5e-6)] = second
+    figures, outcome, _ = startup_post.judge(vectors, devices(tmp_path), T_STOP)
+    assert figures["stress_v"] == pytest.approx(3.35)
+    assert figures["stress_before_release_v"] == pytest.approx(before)
+    assert outcome == "fail"
+
+
+def test_stress_judged_without_release(tmp_path):
+    vectors = start(release=20e-6)
+    vectors["xdut.g"][at(vectors, 3e-6)] = -1.0
+    figures, outcome, reasons = startup_post.judge(vectors, devices(tmp_path), T_STOP)
+    assert figures["release_us"] is None
+    assert figures["stress_v"] == pytest.approx(3.5)
+    assert outcome == "fail"
+    assert any("against 3.3 V" in reason for reason in reasons)
+
+
+def test_stress_fails_a_run_stopped_before_release(tmp_path):
+    vectors = start(t_end=1.5e-6, release=2e-6, points=151)
+    vectors["vdd"][at(vectors, 1e-6)] = 4.0
+    assert startup_post.judge(vectors, devices(tmp_path), T_STOP)[1] == "fail"
+
+
+def test_stress_at_the_first_sample_counts(tmp_path):
+    vectors = start()
+    vectors["vdd"][0] = 4.0
+    figures, outcome, _ = startup_post.judge(vectors, devices(tmp_path), T_STOP)
+    assert figures["stress_v"] == pytest.approx(3.4)
+    assert outcome == "fail"
 
 
 def test_negative_swing_is_not_a_peak(tmp_path):
@@ -191,6 +236,7 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "release_us = 2.0000" in out
     assert "vo1_max = 1.2000" in out
     assert "stress_v = 1.9000" in out
+    assert "stress_before_release_v = 1.9000" in out
     assert out.strip().endswith("verdict = pass")
 
 

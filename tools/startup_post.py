@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Judges a cold start: reset release, output peaks and hv device stress from release to the end of the run."""
+"""Judges a cold start: reset release, hv device stress from t = 0, and output peaks after release."""
 
 import argparse
 import os
@@ -80,9 +80,14 @@ def judge(vectors, devices, t_stop):
     stopped_early = t_end < t_stop - END_TOLERANCE
     release = release_time(time, rstn)
 
-    figures = {"run_end_us": t_end * 1e6, "run_stop_us": t_stop * 1e6, "release_us": None}
+    # stress over the whole run, before release too
+    volts, device = stress.worst_stress(vectors, devices)
+    figures = {"run_end_us": t_end * 1e6, "run_stop_us": t_stop * 1e6, "release_us": None,
+               "stress_v": volts, "stress_device": device}
     failures = []
     gaps = []
+    if volts > STRESS_LIMIT:
+        failures.append(f"{volts:.4f} V on {device} against {STRESS_LIMIT} V")
     if stopped_early:
         gaps.append(f"run stopped at {t_end * 1e6:.3f} us of {t_stop * 1e6:.3f} us")
     if release is None:
@@ -92,21 +97,19 @@ def judge(vectors, devices, t_stop):
             failures.append(f"reset never released in {t_end * 1e6:.3f} us")
         return figures, verdict(failures, gaps), failures + gaps
 
-    # figures from release to the end
+    # outputs from release to the end
     keep = time >= release
-    inside = {name: values[keep] for name, values in vectors.items()}
+    before = {name: values[~keep] for name, values in vectors.items()}
     cycles = (t_end - release) / PERIOD
-    volts, device = stress.worst_stress(inside, devices)
     figures.update(release_us=release * 1e6, cycles_after_release=cycles, vo1_max=float(np.max(vo1[keep])),
-                   vo2_max=float(np.max(vo2[keep])), stress_v=volts, stress_device=device,
-                   reset_drops=falls_after(time, rstn, release))
+                   vo2_max=float(np.max(vo2[keep])), reset_drops=falls_after(time, rstn, release))
+    if len(before["time"]):
+        figures["stress_before_release_v"] = stress.worst_stress(before, devices)[0]
 
     if figures["vo1_max"] > VO1_LIMIT:
         failures.append(f"VO1 reaches {figures['vo1_max']:.4f} V against {VO1_LIMIT} V")
     if figures["vo2_max"] > VO2_LIMIT:
         failures.append(f"VO2 reaches {figures['vo2_max']:.4f} V against {VO2_LIMIT} V")
-    if volts > STRESS_LIMIT:
-        failures.append(f"{volts:.4f} V on {device} against {STRESS_LIMIT} V")
     if figures["reset_drops"]:
         failures.append(f"reset asserted again {figures['reset_drops']} times after release")
     if cycles < CYCLES_AFTER_RELEASE:
@@ -126,9 +129,11 @@ def report(figures, outcome, reasons):
         if name in figures:
             value = figures[name]
             lines.append(f"{name} = " + ("none" if value is None else f"{value:.4f}"))
-    if "stress_v" in figures:
-        lines.append(f"* worst stress on {figures['stress_device']}")
-        lines.append(f"stress_v = {figures['stress_v']:.4f}")
+    lines.append(f"* worst stress from t = 0 on {figures['stress_device']}")
+    lines.append(f"stress_v = {figures['stress_v']:.4f}")
+    if "stress_before_release_v" in figures:
+        lines.append(f"stress_before_release_v = {figures['stress_before_release_v']:.4f}")
+    if "reset_drops" in figures:
         lines.append(f"reset_drops = {figures['reset_drops']}")
     lines += [f"* {reason}" for reason in reasons]
     lines.append(f"verdict = {outcome}")
