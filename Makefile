@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 clean:
 	rm -rf build spec
 
-.PHONY: test benches startup startup_strong sweeps study
+.PHONY: test benches startup startup_strong sweeps study crossed
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -66,3 +66,11 @@ typical-%: build/%/run.sp
 	cd build/$* && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ = ' run.log; exit $$status
 	$(PYTHON) tools/bench_post.py --deck build/$*/run.sp --raw build/$*/run.raw $(if $(filter pce,$*),--pce)
+
+# crossed corners, outside the sign-off: each block's shortest bench at the corners of benches/crossed.toml
+CROSSED_BENCHES := bias_por_levels bias_startup ad_delay ladder_loop out_comp_threshold guard_delay shift_delay stop_path
+CROSSED_JOBS ?= 2
+CROSSED_CORNERS := slow_cold_high,slow_hot_high,fast_hot_low,fast_cold_high,slow_bcs_cold,fast_wcs_hot
+
+crossed: netlists selector
+	signoff sim -j $(CROSSED_JOBS) benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed

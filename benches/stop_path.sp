@@ -50,7 +50,7 @@ spreset_vo1 pre1 vo1 hold_vo1 0 preset_switch
 
 .option abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .save v(ac) v(ct) v(vo1) v(vo2) v(xdut.full1) v(xdut.full2) v(xdut.fw) v(xdut.fw_h) v(xdut.en_n) v(xdut.gn) v(xdut.gf)
-.save v(clk) v(xdut.gscm) v(xdut.rstn_h) v(xdut.fon) i(vcoil) i(vmeter_o1) i(vmeter_ct)
+.save v(vdda) v(clk) v(xdut.gscm) v(xdut.rstn_h) v(xdut.fon) i(vcoil) i(vmeter_o1) i(vmeter_ct)
 
 .control
 set num_threads=1
@@ -86,12 +86,14 @@ else
   echo "coil_at_full_ma = $&coil_ma"
   echo "coil_before_ramp_ma = $&start_coil_ma"
   echo "gn_at_full_v = $&gn_at_full"
-  let stage = (t_comp - t_full) * 1e9
-  echo "full_ns = $&stage"
-  let stage = (t_mn_off - t_full) * 1e9
-  echo "mn_gate_off_ns = $&stage"
-  let stage = (t_s0x_on - t_full) * 1e9
-  echo "s0x_gate_on_ns = $&stage"
+  if t_comp > 0 and t_mn_off > 0 and t_s0x_on > 0
+    let stage = (t_comp - t_full) * 1e9
+    echo "full_ns = $&stage"
+    let stage = (t_mn_off - t_full) * 1e9
+    echo "mn_gate_off_ns = $&stage"
+    let stage = (t_s0x_on - t_full) * 1e9
+    echo "s0x_gate_on_ns = $&stage"
+  end
 end
 .endc
 

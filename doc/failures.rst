@@ -266,3 +266,46 @@ A selector that also closed S0X when the output of the present half was full was
 0.98 V in the pce run, which stopped at 3.17 us, and regulation_strong rose to 8.70 % (hand runs at tt with that
 selector, schematic). The study agrees (``--set half_stop=1``: 28.3 % at k = 0.05). Not fixed: the guard stays
 the path after a single stop.
+
+Reset and over-voltage levels set by the NMOS threshold
+-------------------------------------------------------
+The first ``bias_por`` compared rhigh taps of VDDA against the threshold of one NMOS, so its levels moved with
+process and temperature. A run of the cell alone at slow_cold released reset at VO2 2.35 V and closed the
+over-voltage freewheel at 2.91 V instead of 2.6 V, and before release AC then peaks a body diode higher, near
+3.6 V across MN and MP. Fix: three small PMOS-input comparators hold a tap of VO2 (3/11 for release, 3/13 for
+over-voltage, on separate strings) and a tap of VO1 (0.6) against VREF/2, and the release hysteresis switches
+an extra resistor into each release string, so both levels are ratios of VREF. The release levels now read 2.197
+to 2.199 V (VO2) and 0.998 to 1.000 V (VO1), the over-voltage level 2.593 to 2.598 V, and reset returns below
+1.78 V (VO2) or 0.79 V (VO1) at the four corners (``signoff sim signoff/hawdor.toml bias_por_levels``, commit
+039ec53, schematic). The cell draws 8.5 uA at tt (bias_startup, same commit), against its 15 uA budget.
+
+Floating start node in bias_por
+-------------------------------
+The start-up pull-up of ``bias_por`` was two 40 um PMOS in series with their wells on VDDA. Their middle node had
+no path to either rail while VDDA was below the PMOS threshold, and it reached -1.78 V on a gentle ramp and
+-7.4 V, 8.6 V across a device, in the k = 0.08 cold start. Fix: one PMOS of 80 um length, whose drain is the
+kick node and is held by the kick NMOS and the kick capacitor. No node of the cell now leaves VSS or the highest
+of VDDA, VO1 and VREF by more than 0.13 V on the 5 us ramp and on a 100 ns ramp, at the four corners
+(``signoff sim signoff/hawdor.toml bias_startup``, commit 039ec53, schematic).
+
+bias_startup passed a bias that never started
+---------------------------------------------
+The start-up bench clamped start_us to 0 whenever the unit currents settled before the supply passed 90 %, and
+bounded neither current, so a beta multiplier settled on leakage read the same as a working one. Fix: the unit
+nmos current after the ramp has rows of 0.5 to 2 uA, start_us reads 0 only when the currents are inside their
+5 % band at the 90 % point and stay there (the bench fails otherwise), and the time of entry into the band is
+printed beside it with its sign. The bench also runs a 100 ns ramp and a 5 us ramp carrying 50 mV peak at
+6.78 MHz. Unit nmos currents read 0.77 uA at slow_cold to 1.44 uA at fast_hot, the 100 ns ramp settles in 0.61 to
+0.77 us, and the rippled ramp in 0 to 0.57 us (``signoff sim signoff/hawdor.toml bias_startup``, commit 039ec53,
+schematic).
+
+Stop path slower than the law needs
+-----------------------------------
+The stop_path deck runs the macro with VO2 held full and a 200 mA coil current through MN charging C_O1 at about
+21 mV/ns, and times the stop from VO1 crossing 1.205 V to S0X carrying 90 % of the coil current. It reads
+6.44 ns at tt, 7.08 ns at slow_cold, 8.29 ns at slow_hot and 6.12 ns at fast_hot, against the 3.5 ns that the
+k = 0.08 case needs (``signoff sim -j 2 signoff/hawdor.toml stop_path --corner tt,slow_cold,slow_hot,fast_hot``,
+commit 2d72d8d, schematic; the run's stage timings were lost to a missing saved node, fixed after it). The path
+is FULL, two level shifters and the selector's gate, the MN driver, the interlock that waits for the sensed MN
+gate, and the S0X driver, and the body diode carries the current through the dead time. Not fixed here: the
+selector, fw_driver and power_stage are being reworked for the new law, and the row stays pending until then.
