@@ -309,3 +309,15 @@ commit 2d72d8d, schematic; the run's stage timings were lost to a missing saved 
 is FULL, two level shifters and the selector's gate, the MN driver, the interlock that waits for the sensed MN
 gate, and the S0X driver, and the body diode carries the current through the dead time. Not fixed here: the
 selector, fw_driver and power_stage are being reworked for the new law, and the row stays pending until then.
+
+Over-voltage before release in the k = 0.08 cold start
+------------------------------------------------------
+With stress judged from t = 0, the k = 0.08 cold start fails before reset release. VO2 reaches 2.87 V before the
+release at 1.82 us although the over-voltage level reads 2.60 V, AC peaks at 3.70 V, and the worst device is a
+transistor of ad_p at 4.23 V (``make startup_strong``, tt, commit 9b402d5, schematic). The over-voltage request
+of ``bias_por`` does not bring VO2 back below its level through fw_driver and scm_pump. After release VO1 stays
+within 1.245 V, VO2 reaches 2.87 V and reset is not asserted again. ``bias_por`` itself stays between -0.05 V and
+VO2, and its worst device sees 2.92 V in the same run, so the floating start node is gone. Not fixed here: the
+over-voltage path through the interlock belongs to the driver rework for the new law. The run of
+``make startup`` (k = 0.05, 40 us) was stopped after 2.1 us of simulated time in 9 minutes, because it could not
+finish within the session, so it has no figure.
