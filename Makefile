@@ -42,7 +42,7 @@ build/layout/ad_p.gds: layout/ad_p.tcl layout/rhigh_layers.py
 clean:
 	rm -rf build spec
 
-.PHONY: test benches startup startup_strong sweeps study runtime
+.PHONY: test benches startup startup_strong sweeps study runtime crossed
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -76,14 +76,11 @@ build/%/run.sp: benches/%.sp netlists selector
 	  tail -n +2 $< | sed -e 's|\$$ROOT|$(abspath .)|' -e 's|^\.control|.control\nset num_threads=1|'; \
 	} > $@
 
-startup: build/startup/run.sp
-	cd build/startup && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
-	  status=$$?; grep -E '^(settle_us|release|vo2_peak|vo1_end|vo2_end)' run.log; exit $$status
-
-# judged from reset release to the end; a run cut short by the solver is reported, never passed
-startup_strong: build/startup_strong/run.sp
-	cd build/startup_strong && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
+# judged from t = 0 to the end; a run cut short by the solver is reported, never passed
+startup startup_strong: %: build/%/run.sp
+	cd build/$* && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
 	  grep -o -m 1 -i 'timestep too small; time = [0-9.e+-]*' run.log; \
+	  grep -E '^(settle_us|release|vo2_peak|vo1_end|vo2_end)' run.log; \
 	  $(PYTHON) $(abspath tools/startup_post.py) --deck run.sp --raw run.raw
 
 .PRECIOUS: build/%/run.sp
@@ -92,3 +89,11 @@ typical-%: build/%/run.sp
 	cd build/$* && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ = ' run.log; exit $$status
 	$(PYTHON) tools/bench_post.py --deck build/$*/run.sp --raw build/$*/run.raw $(if $(filter pce,$*),--pce)
+
+# crossed corners, outside the sign-off: each block's shortest bench at the corners of benches/crossed.toml
+CROSSED_BENCHES := bias_por_levels bias_startup ad_delay ladder_loop out_comp_threshold guard_delay shift_delay stop_path
+CROSSED_JOBS ?= 2
+CROSSED_CORNERS := slow_cold_high,slow_hot_high,fast_hot_low,fast_cold_high,slow_bcs_cold,fast_wcs_hot
+
+crossed: netlists selector
+	signoff sim -j $(CROSSED_JOBS) benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed
