@@ -144,16 +144,17 @@ models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from
      - The isolated-well junctions of S0X and SCM (about 13 and 17 pF) were left out of the simulated netlist,
        and their bodies followed AC through switches with a 3 ns time constant.
      - serious
-     - A stand-in of linear capacitors and plain diodes in ``power_stage``, body switches sized for the AC
-       edges.
-     - whole-circuit runs, loss lines of the pce run
+     - Built with the parking circuit (13 and 17 pF capacitors, with the deep n-well on VO2, so the junctions
+       stay reverse-biased and no diode was kept) and left out with it. The macro's ``power_stage`` still has
+       no stand-in.
+     - pending (isolbox_standin)
    * - N4
      - FULL plus the driver chain took 3.7 to 4.7 ns at tt, which leaves VO1 near 1.29 V at k = 0.08, and no
        row held the stop path.
      - serious
      - A stop_path bench from the FULL crossing to S0X carrying 90 % of the coil current, with a row of the
-       project's own.
-     - stop_path at every corner
+       project's own. The faster path is not built.
+     - stop_path at every corner (pending)
    * - N5
      - bias_startup clamped its figure to 0 and would pass a beta multiplier settled on leakage.
      - serious
@@ -176,38 +177,42 @@ models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from
      - A park of a cycle or more lets the coil current decay, and the restart comes 1 to 2 cycles late
        (VO1 1.00 to 1.07 V at 1 kohm in the model).
      - serious
-     - At heavy load the tank keeps running, with short parks and releases that end in a bounded tail.
-     - regulation_weak at every corner
+     - At heavy load the tank keeps running, with short parks and releases that end in a bounded tail. The
+       parking study found no such law within 5 % (control law, Parking).
+     - regulation_weak at every corner (pending)
    * - L3
      - At k = 0.08 any restart enters its clamp at 170 to 250 mA, so 3.5 ns of stop path leaves about 100 mV
        of overshoot.
      - serious
-     - A stop path near 3 ns at k = 0.08, and no conduction from a running tank at light load.
-     - regulation_strong at every corner, stop_path
+     - A stop path near 3 ns at k = 0.08, and no conduction from a running tank at light load. Not reached:
+       the stop path reads 6.1 to 8.3 ns.
+     - regulation_strong at every corner, stop_path (pending)
    * - P1
      - The stop path ends when S0X takes the coil current, not at the diode's gate, because the body diode
        delivers through the dead time.
      - serious
      - stop_ns is counted to S0X carrying 90 % of the coil current, interlock included.
-     - stop_path, regulation_strong, stress rows
+     - stop_path (pending), regulation_strong, stress rows
    * - P2
      - A park leaves 1.2 to 1.3 V across SCM, above the start devices' 0.6 V, so C2 drains through them.
      - serious
-     - The start devices are switched off at reset release.
-     - loss lines of the pce run
+     - Built with the parking circuit (start devices behind switches that reset release opens) and left out
+       with it. The fast-stop law never parks, so the macro keeps its start devices on.
+     - pending (start_switch)
    * - P3
      - Three cycles of forced freewheel after reset release take VO2 from 2.2 V to 1.97 V at 1 kohm, below its
        own release level.
      - serious
-     - The release sequence serves an output below its lower level within a cycle, and still starts no
-       delivery from a running tank at k = 0.08.
-     - release bench at every corner, ``make startup_strong``
+     - Not fixed in the macro, whose selector still holds freewheel for three rising edges after reset. The
+       parking circuit skipped the hold when both outputs were low, and was left out.
+     - release bench at every corner (pending), ``make startup_strong``
    * - P4
      - The interlock kept S0X off while ``scm_pump`` held SCM on, so the over-voltage freewheel could not act
        before release.
      - blocking
-     - The over-voltage request stops the pump, waits for SCM to be sensed off, then closes S0X.
-     - start-up runs with stress from t = 0, release bench
+     - Built with the parking circuit and left out with it. In the macro the request still meets the
+       interlock, and ``make startup_strong`` shows VO2 at 2.87 V before release.
+     - pending (cold_start_strong, ovp_interlock)
    * - P5
      - The block budgets added to 201 uA against the 180 uA row.
      - serious
@@ -218,4 +223,4 @@ models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from
      - No bench changed load or mode within a run.
      - minor
      - A load_step bench at k = 0.08 with both loads stepped between 10 kohm and 1 kohm.
-     - load_step at every corner
+     - load_step at every corner (pending)
