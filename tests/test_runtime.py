@@ -39,3 +39,30 @@ def test_table_reports_minutes_and_a_stop():
 def test_failed_run_is_not_a_figure():
     text = runtime.table([row(status=1, figures={})], "abc1234")
     assert "exit 1" in text
+
+
+def write_run(folder, log, started, ended):
+    run = folder / "spec" / "pce" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("pce\n.end\n")
+    (run / "run.log").write_text(log)
+    os.utime(run / "run.sp", (started, started))
+    os.utime(run / "run.log", (ended, ended))
+
+
+def test_run_folder_gives_wall_time_and_stop(tmp_path):
+    write_run(tmp_path, STOPPED, 1000.0, 1750.0)
+    row = runtime.from_run(str(tmp_path), "pce", "tt")
+    assert row["wall_s"] == 750.0
+    assert row["stop"] == 1.73958e-06
+    assert row["cpu_s"] is None
+    assert "     - -\n     - 12.5\n     - stops at 1.74 us" in runtime.table([row], "abc1234", source="run")
+
+
+def test_missing_run_fails(tmp_path):
+    try:
+        runtime.from_run(str(tmp_path), "pce", "tt")
+    except runtime.RunError as error:
+        assert "pce at tt" in str(error)
+    else:
+        raise AssertionError("a missing run must fail")
