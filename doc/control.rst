@@ -3,8 +3,9 @@ Control law
 
 HAWDOR regulates in voltage mode. Each active diode conducts in its own half of the tank voltage, the
 output comparators decide when an output is full, and the state selector freewheels the coil through S0X
-when both outputs have enough charge. The law below is the one built in the first circuit. The second circuit
-parks the tank instead of discharging C2 at a stop (see Parking).
+when both outputs have enough charge. The law below is the one built in the first circuit, and it is the law
+of the macro. A second circuit that parks the tank instead of discharging C2 at a stop was studied and built
+once (see Parking), and was not adopted.
 
 Rules
 -----
@@ -379,6 +380,10 @@ exactly as the built law has them. It has been studied in the model only and is 
 
 Parking
 -------
+The parking circuit described here was built once on transistors (commit 8a8d90f) and is not in the macro,
+because no parking law held the three judged cases in the model and the transistor circuit could not finish a
+whole-circuit run (design failures, "Parking circuit too slow for a whole-circuit run").
+
 A park holds the tank's charge in C2 while the coil current runs in S0X. It is entered by a cut: when an
 output is full while its own diode conducts, that diode stops, SCM opens, and S0X closes once SCM and both
 diodes are sensed off. A release opens S0X and closes SCM once S0X is sensed off. Both directions are

@@ -139,7 +139,8 @@ models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from
        k = 0.08 cold start, and start-up stress was judged only after reset release.
      - blocking
      - One long start device, no floating node; the start-up judge takes stress on every device from t = 0.
-     - ``make startup`` and ``make startup_strong`` with stress from t = 0
+     - ``make startup_strong`` with stress from t = 0: bias_por stays inside its rails, but the run fails on
+       VO2 and on ad_p before release (design failures, pending); ``make startup`` has not finished
    * - N3
      - The isolated-well junctions of S0X and SCM (about 13 and 17 pF) were left out of the simulated netlist,
        and their bodies followed AC through switches with a 3 ns time constant.
