@@ -46,6 +46,7 @@ def write_run(folder, log, started, ended):
     run.mkdir(parents=True)
     (run / "run.sp").write_text("pce\n.end\n")
     (run / "run.log").write_text(log)
+    (run / "run.raw").write_text("Title: pce\n")
     os.utime(run / "run.sp", (started, started))
     os.utime(run / "run.log", (ended, ended))
 
@@ -66,3 +67,17 @@ def test_missing_run_fails(tmp_path):
         assert "pce at tt" in str(error)
     else:
         raise AssertionError("a missing run must fail")
+
+
+def test_run_stopped_by_its_limit():
+    text = runtime.table([row(figures={}, wall_s=4500.0)], "abc1234", source="run", limit_minutes=75)
+    assert "stopped at its 75-minute limit" in text
+    assert "stopped at its" not in runtime.table([row(figures={}, wall_s=600.0)], "abc1234", limit_minutes=75)
+
+
+def test_run_stopped_from_outside_has_no_end(tmp_path):
+    write_run(tmp_path, "", 1000.0, 1001.0)
+    os.unlink(tmp_path / "spec" / "pce" / "tt" / "run.raw")
+    row = runtime.from_run(str(tmp_path), "pce", "tt")
+    assert row["wall_s"] is None
+    assert "stopped at its 30-minute limit" in runtime.table([row], "abc1234", source="run", limit_minutes=30)

@@ -57,20 +57,22 @@ def from_run(folder, bench, corner):
     if os.path.exists(post):
         text += open(post).read()
     figures, stop = parse_log(text)
-    return dict(bench=bench, corner=corner, cpu_s=None, wall_s=ended - started, status=0, stop=stop,
-                figures=figures)
+    # a run stopped from outside writes nothing more, so its end is not known
+    finished = os.path.exists(os.path.join(run, "run.raw"))
+    return dict(bench=bench, corner=corner, cpu_s=None, wall_s=ended - started if finished else None,
+                status=0, stop=stop, figures=figures if finished or stop else {})
 
 
 SOURCES = {
     "sim": ("``signoff sim`` runs of commit {commit}, schematic, one ngspice thread a run. CPU time is the "
             "ngspice process's own, so it does not depend on what else shares the machine."),
-    "run": ("the ngspice runs of a whole ``signoff run`` of commit {commit} (ad_p extracted, the rest "
-            "schematic), eight at a time on eight cores, one thread each. Wall time runs from the deck's "
-            "writing to the last line of its log; CPU time was not recorded."),
+    "run": ("the ngspice runs of a whole ``signoff run`` of commit {commit}, schematic, eight at a time on "
+            "eight cores, one thread each. Wall time runs from the deck's writing to the last line of its log; "
+            "a run stopped from outside has no end, and CPU time was not recorded."),
 }
 
 
-def table(rows, commit, source="sim"):
+def table(rows, commit, source="sim", limit_minutes=None):
     lines = [
         "Whole-circuit run time",
         "======================",
@@ -91,11 +93,13 @@ def table(rows, commit, source="sim"):
             result = f"stops at {row['stop'] * 1e6:.2f} us"
         elif row["status"] != 0:
             result = f"exit {row['status']}"
+        elif not row["figures"] and limit_minutes and (row["wall_s"] is None or row["wall_s"] >= 60 * limit_minutes):
+            result = f"stopped at its {limit_minutes:g}-minute limit"
         else:
             result = ", ".join(f"{name} {value}" for name, value in row["figures"].items()
                                if name in ("error_pct", "stress_v", "pce_pct"))
         lines += [f"   * - {row['bench']}", f"     - {row['corner']}", f"     - {'-' if row['cpu_s'] is None else format(row['cpu_s'] / 60, '.1f')}",
-                  f"     - {row['wall_s'] / 60:.1f}", f"     - {result or 'no figure'}"]
+                  f"     - {'-' if row['wall_s'] is None else format(row['wall_s'] / 60, '.1f')}", f"     - {result or 'no figure'}"]
     return "\n".join(lines) + "\n"
 
 
@@ -107,6 +111,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3, help="benches run side by side")
     parser.add_argument("--from-run", help="read the runs of a finished signoff run folder instead")
     parser.add_argument("--commit", help="commit of that run")
+    parser.add_argument("--limit-minutes", type=float, help="run time limit of that run, to name the runs it stopped")
     parser.add_argument("--output", default=os.path.join(ROOT, "doc", "runtime.rst"))
     args = parser.parse_args(argv)
     if args.from_run:
@@ -119,7 +124,7 @@ def main(argv=None):
                     print(f"runtime: {error}", file=sys.stderr)
                     return 1
         with open(args.output, "w") as handle:
-            handle.write(table(rows, args.commit or "unknown", source="run"))
+            handle.write(table(rows, args.commit or "unknown", source="run", limit_minutes=args.limit_minutes))
         return 0
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,

@@ -29,44 +29,39 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
 
 ## Results
 
-All figures are schematic unless marked model; nothing is extracted yet. They come from the sign-off run of
-commit 173209e (`signoff run signoff/hawdor.toml` in CI, 2449 s with whole-circuit runs limited to 40 minutes),
-which holds the circuit of this tree. Rows not met stand in `signoff/pending` with their reasons.
+Every figure names the run that made it and is schematic unless marked extracted or model. A 100-cycle
+whole-circuit run takes 50 to 65 minutes on one thread of this machine for regulation_strong and over 75
+minutes for regulation_weak, and twelve such runs do not fit CI's time on eight cores. The sign-off in CI
+therefore runs regulation_strong in full and stops regulation_weak and pce at 30 minutes, so their rows have
+no figure in CI and stand in `signoff/pending`. The whole-circuit figures below come from full runs: the
+trial sign-off of commit 31b9f20 with 75-minute limits (marked T, the circuit of this tree), and the sign-off
+of commit 173209e (marked P), whose circuit differs from this tree in bias_por, the trims and the ladder
+segments.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| regulation_weak (error %) | 5 | 6.80 | run stops at 2.80 us | 8.94 | 6.99 |
-| regulation_strong (error %) | 5 | 6.72 | run stops at 11.36 us | 7.50 | 6.48 |
-| stress_weak (V) | 3.3 | 3.14 | run stops | 3.09 | 3.09 |
-| stress_strong (V) | 3.3 | 3.15 | run stops | 3.17 | 3.09 |
-| pce (%) | 70 | 37.2 | 23.3 | 20.2 | run stops at 3.86 us |
-| pce_regulation (error % in the pce run) | 5 | 10.7 | 15.1 | 9.1 | run stops |
-| guard events (regulation weak / strong / pce) | | 0 / 2 / 54 | - / - / 75 | 0 / 6 / 96 | 2 / 7 / - |
-| controller_current (uA) | 180 | 121.3 | | | |
-| delay_n / delay_p (ns) | 8 at slow_cold | | 6.28 / 4.91 | | |
-| trim_error / trim_range (mV, 20 samples) | 6 / 30 | 2.14 to 5.63 / 30.98 to 34.59 | | | |
-| full_level_vo1 / full_level_vo2 trimmed (mV, 20 samples) | 3 / 6 | -1.65 to 0.65 / -2.5 to 1.3 | | | |
-| full_delay (ns) | 3 | | | 2.91 (worst corner) | |
-| bias_startup (us) | 5 | 0 | 0 | 0 | 0 |
-| ladder_loop_stability (deg) | 45 | | | | 65.4 (worst corner) |
-| guard_delay (ns) | 3 at slow_cold | | 2.78 | | |
-| shift_up_delay / shift_down_delay (ns, worst corner) | 3 | | | 1.51 / 1.11 | |
-| settle, model_agreement | 50 us, 3 points | not built | | | |
-| logic rows | | not built | | | |
+| regulation_weak (error %) | 5 | 6.80 P | run stops P | 8.94 P | 6.99 P |
+| regulation_strong (error %) | 5 | 6.86 T | 7.26 T | 7.77 T | 6.65 T |
+| stress_weak (V) | 3.3 | 3.14 P | run stops P | 3.09 P | 3.09 P |
+| stress_strong (V) | 3.3 | 3.15 T | 3.20 T | 3.18 T | 3.09 T |
+| pce (%) | 70 | 37.2 P | 23.3 P | 20.2 P | run stops P |
+| pce_regulation (error %) | 5 | 10.7 P | 15.1 P | 9.1 P | run stops P |
+| controller_current (uA) | 180 | 121.3 P | | | |
+| delay_p, drawn core alone (ns) | 8 at slow_cold | | 6.00 extracted | | |
+BLOCKROWS
+| settle, model_agreement, logic rows | | not built | | | |
 
-The typical regulation rows (regulation_weak_typical 6.80 %, regulation_strong_typical 6.72 %) are missed after
-four and five recorded attempts and the typical stress rows (3.14 V and 3.15 V) are met; the attempts are in
-`doc/failures.rst`. The transistor cold starts are hand runs outside CI: at k = 0.05 and 1 kohm reset is
-released at 3.95 us (`make startup`), and at k = 0.08 and 10 kohm the judged run fails on VO2 (2.664 V) and on
-MN stress (3.33 V) after release (`make startup_strong`).
+The typical regulation rows are missed after their recorded attempts (`doc/failures.rst`). stress_strong is
+met at every corner; stress_weak_typical and the controller current were met in the last full runs (P) and
+have no figure in CI. The 70 % PCE row is out of reach in
+this topology at the specified point: the loss floor at one park a cycle, from the kit's devices, is about
+55 % (`doc/loss_floor.rst`). A parked-tank law was studied and built once on transistors and was not adopted
+(`doc/control.rst`, Parking). The drawn core passes DRC and LVS in `signoff/ad_p.toml` (`doc/layout.rst`).
 
-The ladder_loop bench breaks the loop at the probe resistor in front of the amplifier's input, not at its
-output as the row's wording says: breaking at the output node, which drives a Miller-loaded gate, gave a phase
-curve that was not understood. `benches/ad_swing.sp` (threshold error while AC swings like the tank) and
-`benches/scm_pump.sp` (SCM gate against tank amplitude) are run by hand and have no row yet.
-
-The behavioural study of the control law (model) is in `doc/control.rst`: with the built law and the block
-delays aimed for, it gives 6.6 % at k = 0.03, 6.5 % and 29 % PCE at k = 0.05, and 5.8 % at k = 0.08.
+Outside CI, `make startup_strong` (k = 0.08, 10 kohm, judged from t = 0) fails before reset release, with VO2
+at 2.87 V and 4.23 V on a device of ad_p, because the over-voltage request still meets the SCM/S0X interlock
+(commit 9b402d5). The crossed corners are in `doc/crossed_corners.rst`, and the solver settings tried for the
+whole-circuit run time in `doc/failures.rst`.
 
 ## Use
 
