@@ -48,7 +48,18 @@ segments.
 | pce_regulation (error %) | 5 | 10.7 P | 15.1 P | 9.1 P | run stops P |
 | controller_current (uA) | 180 | 121.3 P | | | |
 | delay_p, drawn core alone (ns) | 8 at slow_cold | | 6.00 extracted | | |
-BLOCKROWS
+| delay_n / delay_p, whole-circuit bench (ns) | 8 at slow_cold | | 6.28 / 4.89 T | | |
+| trim_error / trim_range (mV, 20 samples) | 6 / 30 | 2.24 to 5.55 / 31.35 to 34.68 T | | | |
+| full_level_vo1 / full_level_vo2 trimmed (mV, 20 samples) | 3 / 6 | -1.65 to 0.65 / -2.5 to 1.3 T | | | |
+| full_delay (ns) | 3 | 2.47 T | 2.48 T | 2.91 T | 2.46 T |
+| bias_startup (us), 5 us / 100 ns / ripple ramp | 5 | 0 / 0.61 / 0 T | 0 / 0.72 / 0.57 T | 0 / 0.77 / 0 T | 0 / 0.64 / 0 T |
+| bias_current (uA, one nmos unit) | 0.5 to 2 | 1.03 T | 0.77 T | 1.06 T | 1.44 T |
+| bias_rails (V past a rail) | 0.5 | 0.09 T | 0.12 T | 0.05 T | 0.04 T |
+| ovp_level / release_level_vo2 / release_level_vo1 (V) | 2.55-2.65 / 2.15-2.25 / 0.95-1.05 | 2.596 / 2.199 / 0.999 T | 2.593 / 2.197 / 0.998 T | 2.595 / 2.198 / 0.999 T | 2.598 / 2.199 / 1.000 T |
+| ladder_loop_stability (deg) | 45 | 79.4 T | 98.1 T | 75.7 T | 65.4 T |
+| guard_delay (ns) | 3 at slow_cold | | 2.78 T | | |
+| shift_up_delay / shift_down_delay (ns) | 3 | 1.12 / 0.85 T | 1.45 / 1.09 T | 1.51 / 1.11 T | 0.93 / 0.73 T |
+| stop_path (ns, project row) | 3.5 | 6.44 (commit 2d72d8d) | 7.08 T | operating point fails T | 6.12 T |
 | settle, model_agreement, logic rows | | not built | | | |
 
 The typical regulation rows are missed after their recorded attempts (`doc/failures.rst`). stress_strong is
@@ -57,6 +68,11 @@ have no figure in CI. The 70 % PCE row is out of reach in
 this topology at the specified point: the loss floor at one park a cycle, from the kit's devices, is about
 55 % (`doc/loss_floor.rst`). A parked-tank law was studied and built once on transistors and was not adopted
 (`doc/control.rst`, Parking). The drawn core passes DRC and LVS in `signoff/ad_p.toml` (`doc/layout.rst`).
+
+The ladder_loop bench breaks the loop at the probe resistor in front of the amplifier's input, not at its
+output as the row's wording says: breaking at the output node, which drives a Miller-loaded gate, gave a phase
+curve that was not understood. `benches/ad_swing.sp` (threshold error while AC swings like the tank) and
+`benches/scm_pump.sp` (SCM gate against tank amplitude) are run by hand and have no row.
 
 Outside CI, `make startup_strong` (k = 0.08, 10 kohm, judged from t = 0) fails before reset release, with VO2
 at 2.87 V and 4.23 V on a device of ad_p, because the over-voltage request still meets the SCM/S0X interlock
