@@ -59,7 +59,7 @@ segments.
 | ladder_loop_stability (deg) | 45 | 79.4 T | 98.1 T | 75.7 T | 65.4 T |
 | guard_delay (ns) | 3 at slow_cold | | 2.78 T | | |
 | shift_up_delay / shift_down_delay (ns) | 3 | 1.12 / 0.85 T | 1.45 / 1.09 T | 1.51 / 1.11 T | 0.93 / 0.73 T |
-| stop_path (ns, project row) | 3.5 | 6.44 (commit 2d72d8d) | 7.08 T | operating point fails T | 6.12 T |
+| stop_path (ns, project row) | 3.5 | 6.44 T | 7.08 T | operating point fails T | 6.12 T |
 | settle, model_agreement, logic rows | | not built | | | |
 
 The typical regulation rows are missed after their recorded attempts (`doc/failures.rst`). stress_strong is
