@@ -83,6 +83,15 @@ ad_p). Fix, for the sign-off's time only: the benches of ``signoff/hawdor.toml``
 which has the drawn unit segments, and the release and load_step decks stay out of the sign-off as make
 targets. Both are on the pending list.
 
+The trial sign-off of commit 31b9f20 (clean clone, ``.ci/run``, ad_p schematic, 75-minute limits) then ran
+regulation_strong to its end at every corner in 50 to 65 minutes (``doc/runtime.rst``), while all four
+regulation_weak runs reached the 75-minute limit without finishing; the pce runs were stopped by hand so that
+the block benches could finish inside the session. Twelve such runs in two waves on eight cores do not fit
+CI's 120 minutes. Fix, for CI's time only: regulation_strong keeps an 85-minute limit, and regulation_weak and
+pce are stopped at 30 minutes, which fails their rows in every run. The rows that those runs met before
+(stress_weak_typical and controller_current) are on the pending list with their last figures. Not fixed: the
+whole-circuit runs need to become several times faster.
+
 Cold start stalls below the reset release
 -----------------------------------------
 From empty outputs at k = 0.05 and 1 kohm, VO2 peaked at 0.95 V after 3.7 us and sat at 0.90 V at 12 us with
