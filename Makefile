@@ -52,7 +52,7 @@ benches:
 
 # single-thread time of every whole-circuit run at every corner, a benchmark and not a timed test
 runtime: all
-	$(PYTHON) tools/runtime.py --jobs 3
+	$(PYTHON) tools/runtime.py
 
 study:
 	$(PYTHON) model/study.py

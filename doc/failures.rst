@@ -222,6 +222,47 @@ regulation_strong at slow_cold at 11.36 us and pce at fast_hot at 3.86 us. A 0.2
 to 1e-11, took the weak slow_cold deck past 2.80 us to 4 us (hand runs of that deck, stopped at 4 us); neither
 was run to the end or on the other decks, so neither is adopted yet.
 
+Where the whole-circuit run time goes, and why faster settings stop
+--------------------------------------------------------------------
+The first microsecond of regulation_strong at tt took 219 s on an idle core (hand run of the sign-off deck of
+commit 669525b with ``rusage all``, schematic). The netlist holds about 800 devices of the kit's compiled
+models (434 sg13_hv MOS, 235 sg13_lv MOS in the selector, 112 resistors) and 4954 equations. Device evaluation
+took 163 s of the 205 s of transient analysis, 5.9 ms an iteration, and the factor and solve steps the rest.
+The run took 9332 time points (2231 rejected) at three iterations each. Of the 7101 accepted steps, 72 % were
+shorter than 0.1 ns, in clusters of 50 to 900 points around each switching event: the level shifters, the
+active-diode chains, FULL and the fw_driver interlock switch one after another, and each transition takes 20
+to 40 points at 5 to 15 ps. Every clock edge took about 50 points even when no flip-flop changed state. The
+other steps sat on the 0.5 ns ceiling. So the run time follows the number of switching events and the device
+count, and no one block dominates.
+
+Over the same microsecond, reltol 1e-3 took 3886 points and 134 s, a charge tolerance of 1e-14 4867 points,
+trapezoidal integration 5531 points and trtol 14 5926 points. Over 3 us of pce at tt, reltol 1e-3 with a
+charge tolerance of 1e-14 and itl4 50 ran about 3.5 times faster than the deck's settings (877 s of CPU on a
+loaded machine). None of these runs a 100-cycle run in ten minutes, and none was robust. With reltol 1e-3,
+a charge tolerance of 1e-14 and itl4 50, regulation_strong stopped at slow_hot at 74 ns, at fast_hot at
+2.29 us and at slow_cold at 3.83 us (``signoff sim`` runs of these settings on commit 669525b, schematic).
+With the default abstol and ``cshunt=1e-17`` added, hand runs passed the first two of those points, but the
+twelve whole runs stopped elsewhere: pce at slow_hot (142 ns), slow_cold (98 ns) and tt (1.88 us), regulation_strong at
+slow_hot (0.52 us), tt (6.70 us) and fast_hot (11.27 us), regulation_weak at slow_cold (1.03 us) and fast_hot
+(1.55 us). With gmin 1e-10 added as well, hand runs passed six of those eight points (all but the two
+regulation_strong stops at tt and fast_hot, which were not tried), and the whole runs stopped at yet other
+points: regulation_weak at tt (90 ns), pce at slow_cold (0.22 us), regulation_strong at
+slow_cold (0.66 us) and at tt (7.60 us). Most stops fall on a clock edge inside the selector or on an edge
+of the ad_n comparator.
+
+With ``set ngdebug`` ngspice prints "non-convergence, node tx1 is nan" at such a stop: the Newton solution
+has turned NaN, and it stays NaN through every cut of the step down to 6e-22 s, so no setting of the step or
+the tolerances recovers it. tx1 is only the first node that the convergence test visits. In a copy of the
+kit's model parameters with the PSP103 gate current switched off (swigate 0 for the hv and lv MOS), the three
+runs that stopped last (regulation_weak at tt, regulation_strong and pce at slow_cold, with the last settings)
+all ran past their stops, while a copy with the induced gate noise switched off (swign 0) stopped
+regulation_weak at tt at the same point as the kit's models (hand runs of those decks to just past the stop,
+schematic). So the NaN comes from the gate-current part of
+the kit's PSP103 at some Newton iterate. The sign-off supplies the kit's models and the gate current is part
+of the device, so the project keeps the kit's models. Not fixed: the decks keep the settings with which
+regulation_strong has finished at every corner (reltol 1e-4, abstol 1e-10, chgtol 1e-15, 0.5 ns ceiling), and
+a 100-cycle run keeps taking about an hour.
+
 Regulation at tt misses 5 % (transistor attempts on regulation_weak_typical and regulation_strong_typical)
 ------------------------------------------------------------------------------------------------------------
 Each attempt below is a hand run of the whole-circuit decks at tt (``make typical-BENCH``, schematic). The

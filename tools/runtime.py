@@ -27,14 +27,15 @@ def parse_log(text):
 
 
 def run_bench(config, bench, corner):
-    """One signoff sim; the CPU time is that of every process it waited for, ngspice included."""
+    """One signoff sim in its own folder; the CPU time is that of every process it waited for, ngspice included."""
+    folder = os.path.join(ROOT, "build", "runtime", f"{bench}-{corner}")
     started = time.monotonic()
-    process = subprocess.Popen(["signoff", "sim", config, bench, "--corner", corner], cwd=ROOT,
+    process = subprocess.Popen(["signoff", "sim", config, bench, "--corner", corner, "--out", folder], cwd=ROOT,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     output = process.stdout.read()
     _, status, usage = os.wait4(process.pid, 0)
     wall = time.monotonic() - started
-    log = os.path.join(ROOT, "build", "signoff", f"hawdor.sim.{bench}", "spec", bench, corner, "run.log")
+    log = os.path.join(folder, "spec", bench, corner, "run.log")
     try:
         text = open(log).read()
     except OSError as error:
@@ -64,8 +65,9 @@ def from_run(folder, bench, corner):
 
 
 SOURCES = {
-    "sim": ("``signoff sim`` runs of commit {commit}, schematic, one ngspice thread a run. CPU time is the "
-            "ngspice process's own, so it does not depend on what else shares the machine."),
+    "sim": ("``signoff sim`` runs of commit {commit}, schematic, one ngspice thread a run, all runs side by side. "
+            "CPU time is that of the run's own processes, ngspice included, and wall time depends on what else "
+            "shares the machine."),
     "run": ("the ngspice runs of a whole ``signoff run`` of commit {commit}, schematic, eight at a time on "
             "eight cores, one thread each. Wall time runs from the deck's writing to the last line of its log; "
             "a run stopped from outside has no end, and CPU time was not recorded."),
@@ -108,7 +110,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/hawdor.toml")
     parser.add_argument("--benches", nargs="+", default=["regulation_weak", "regulation_strong", "pce"])
     parser.add_argument("--corners", nargs="+", default=CORNERS)
-    parser.add_argument("--jobs", type=int, default=3, help="benches run side by side")
+    parser.add_argument("--jobs", type=int, default=12, help="runs side by side")
     parser.add_argument("--from-run", help="read the runs of a finished signoff run folder instead")
     parser.add_argument("--commit", help="commit of that run")
     parser.add_argument("--limit-minutes", type=float, help="run time limit of that run, to name the runs it stopped")
@@ -130,25 +132,21 @@ def main(argv=None):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
 
-    # the corners of one bench share its sim folder, so they run in turn
-    def corners_of(bench):
-        done = []
-        for corner in args.corners:
-            try:
-                done.append(run_bench(args.config, bench, corner))
-            except RunError as error:
-                print(f"runtime: {error}", file=sys.stderr)
-                done.append(None)
-                continue
-            row = done[-1]
-            print(f"{bench} {corner}: {row['cpu_s'] / 60:.1f} min cpu, {row['wall_s'] / 60:.1f} min wall", flush=True)
-        return done
+    def one(pair):
+        bench, corner = pair
+        try:
+            row = run_bench(args.config, bench, corner)
+        except RunError as error:
+            print(f"runtime: {error}", file=sys.stderr)
+            return None
+        print(f"{bench} {corner}: {row['cpu_s'] / 60:.1f} min cpu, {row['wall_s'] / 60:.1f} min wall", flush=True)
+        return row
 
+    pairs = [(bench, corner) for bench in args.benches for corner in args.corners]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(corners_of, args.benches))
-    rows = [row for done in results for row in done if row is not None]
-    failed = any(row is None or row["status"] != 0 or row["stop"] is not None
-                 for done in results for row in done)
+        results = list(pool.map(one, pairs))
+    rows = [row for row in results if row is not None]
+    failed = any(row is None or row["status"] != 0 or row["stop"] is not None for row in results)
     with open(args.output, "w") as handle:
         handle.write(table(rows, commit))
     return 1 if failed else 0
