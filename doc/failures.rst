@@ -262,6 +262,8 @@ the kit's PSP103 at some Newton iterate. The sign-off supplies the kit's models 
 of the device, so the project keeps the kit's models. Not fixed: the decks keep the settings with which
 regulation_strong has finished at every corner (reltol 1e-4, abstol 1e-10, chgtol 1e-15, 0.5 ns ceiling), and
 a 100-cycle run keeps taking about an hour.
+Because regulation_weak and pce cannot finish inside CI's time with those settings, the sign-off now stops
+them at 15 minutes instead of 30, which shortens CI without changing any outcome.
 
 Regulation at tt misses 5 % (transistor attempts on regulation_weak_typical and regulation_strong_typical)
 ------------------------------------------------------------------------------------------------------------

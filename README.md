@@ -16,7 +16,7 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
                   gate: scm_pump from AC in reset, VDRV after
 
    ad_n, ad_p      common-gate active-diode comparators, trimmed on and off ladders, pre-drivers;
-                   ad_p is drawn (layout/ad_p.tcl) and simulated extracted in every bench
+                   ad_p is drawn (layout/ad_p.tcl) and signed off extracted on its own
    ladder_bias     VREF across rhigh through an OTA loop, ladder current
    out_comp x2     FULL level of VO1, and of VO2 through vo2_divider, each with a 5-bit offset trim
    guard           AC past a rail by 0.4 V
@@ -32,7 +32,7 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
 Every figure names the run that made it and is schematic unless marked extracted or model. A 100-cycle
 whole-circuit run takes 50 to 65 minutes on one thread of this machine for regulation_strong and over 75
 minutes for regulation_weak, and twelve such runs do not fit CI's time on eight cores. The sign-off in CI
-therefore runs regulation_strong in full and stops regulation_weak and pce at 30 minutes, so their rows have
+therefore runs regulation_strong in full and stops regulation_weak and pce at 15 minutes, so their rows have
 no figure in CI and stand in `signoff/pending`. The whole-circuit figures below come from full runs: the
 trial sign-off of commit 31b9f20 with 75-minute limits (marked T, the circuit of this tree), and the sign-off
 of commit 173209e (marked P), whose circuit differs from this tree in bias_por, the trims and the ladder
@@ -76,8 +76,9 @@ curve that was not understood. `benches/ad_swing.sp` (threshold error while AC s
 
 Outside CI, `make startup_strong` (k = 0.08, 10 kohm, judged from t = 0) fails before reset release, with VO2
 at 2.87 V and 4.23 V on a device of ad_p, because the over-voltage request still meets the SCM/S0X interlock
-(commit 9b402d5). The crossed corners are in `doc/crossed_corners.rst`, and the solver settings tried for the
-whole-circuit run time in `doc/failures.rst`.
+(commit 9b402d5). The crossed corners are in `doc/crossed_corners.rst`. The whole-circuit run time, the
+faster solver settings tried at every corner and the NaN from the gate current of the kit's PSP103 that stops
+them are in `doc/failures.rst`.
 
 ## Use
 
