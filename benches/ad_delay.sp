@@ -50,8 +50,8 @@ xn acn 0 vddan vdrv vlp vln vbn vbp en blk full fast 0 vdda vdda vdda 0 vdda vdd
 xp acp vo2 0 vddap vdrv vlp vln vbn vbp en blk full fast 0 vdda vdda vdda 0 vdda vdda vdda drv onp ad_p
 
 * loads: each chain drives its own power stage, the other switches held off
-xsn 0 vo1 vo1 vo2 0 vdrv drvb 0 vdrv gn gpx gfx vdrv power_stage
-xsp vo2 vo1 vo1 vo2 0 vdrv vdrv drv vdrv gnx gp gfy vdrv power_stage
+xsn 0 vo1 vo1 vo2 0 vdrv drvb 0 vdrv gn gpx gfx vdrv vdrv power_stage
+xsp vo2 vo1 vo1 vo2 0 vdrv vdrv drv vdrv gnx gp gfy vdrv vdrv power_stage
 
 .option method=gear reltol=1e-4
 .save v(acn) v(acp) v(vo2) v(gn) v(gp) v(mid) v(onn) v(onp) v(fast) v(xn.cmp) v(xp.cmp) v(xn.x) v(xp.x)

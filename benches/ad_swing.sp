@@ -46,7 +46,7 @@ xn ac 0 vdda vdrv vlp vln vbn vbp en blk full fast 0 vdda vdda vdda 0 vdda vdda 
 xp ac vo2 0 vdda vdrv vlp vln vbn vbp en blk full fast 0 vdda vdda vdda 0 vdda vdda vdda drv onp ad_p
 
 * one power stage clamps AC, S0X held off
-xs ac vo1 vo1 vo2 0 vdrv drvb drv vdrv gn gp gf vdrv power_stage
+xs ac vo1 vo1 vo2 0 vdrv drvb drv vdrv gn gp gf vdrv vdrv power_stage
 
 .option method=gear reltol=1e-4
 .save v(ac) v(vo1) v(vo2) v(mid) v(xn.cmp) v(xp.cmp)

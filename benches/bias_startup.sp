@@ -105,7 +105,7 @@ foreach copy 1 2
     let worst = (above gt worst) * above + (above le worst) * worst
     let worst = (below gt worst) * below + (below le worst) * worst
   end
-  foreach node kick deg half tapr bot2 tapo tap1 bot1 csr cdr cor lowr cso cdo coo lowo cs1 cd1 co1 low1 biasb rs1 rs2 ready readyb os1 os2
+  foreach node kick deg half tapr bot2 tapo tap1 bot1 csr cdr cor lowr cso cdo coo lowo cs1 cd1 co1 low1 biasb rs1 rs2 ready readyb os1 ovpr ovpb tsw
     let above = vecmax(v($cell$node) - top)
     let below = vecmax(-v($cell$node))
     let worst = (above gt worst) * above + (above le worst) * worst

@@ -1,13 +1,14 @@
 scm_pump: SCM gate against tank swing amplitude during reset, and the pump after release
 
-.param amp=1 vo1=0 vdrv=0 rstn=0
+.param amp=1 vo1=0 vdrv=0 rstn=0 ovp_on=0
 
 vo1 vo1 0 {vo1}
 vdrv vdrv 0 {vdrv}
 vrstn rstn 0 {rstn}
+vovp ovp 0 pwl(0 0 5u 0 5.001u {2.6 * ovp_on} 7u {2.6 * ovp_on} 7.001u 0)
 vtank tank vo1 sin(0 {amp} 6.78meg)
 vmeter tank ac 0
-xdut ac rstn vdrv 0 gate scm_pump
+xdut ac rstn vdrv 0 gate ovp scm_pump
 
 * scm as the load: 20000 um, source and body on vo1
 xscm vo1 gate vo1 vo1 sg13_hv_nmos w=20000u l=0.45u ng=1000 m=1
@@ -16,7 +17,8 @@ cstrap gate 0 0.5p
 .control
 set num_threads=1
 set filetype=binary
-save v(ac) v(vo1) v(gate) v(vdrv) v(rstn) v(xdut.fly1) v(xdut.hold1) v(xdut.fly2) v(xdut.clamp) v(xdut.rstg)
+save v(ac) v(vo1) v(gate) v(vdrv) v(rstn) v(ovp) v(xdut.fly1) v(xdut.hold1) v(xdut.fly2) v(xdut.clamp) v(xdut.rstg)
+save v(xdut.join)
 save i(vmeter) i(vdrv)
 
 * empty outputs: gate above vo1 after 2 and 5 us against the tank amplitude
@@ -38,6 +40,24 @@ reset
 tran 1n 10u
 meas tran gate_max_v max v(gate) from=0 to=10u
 write stress.raw
+
+* over-voltage request from 5 to 7 us at the same swing: the gate must fall below the 0.65 V sense level
+* of fw_driver and stay there, and come back above VO1 + 0.6 V once the request ends
+alterparam ovp_on=1
+reset
+tran 1n 9u
+meas tran t_gate_off when v(gate)=0.65 fall=1 td=5u
+meas tran ovp_gate_max_v max v(gate) from=5.2u to=7u
+meas tran t_gate_back when v(gate)=1.8 rise=1 td=7u
+meas tran ovp_drive avg i(vdrv) from=5.5u to=7u
+let gate_off_ns = (t_gate_off - 5u) * 1e9
+let gate_back_ns = (t_gate_back - 7u) * 1e9
+let ovp_vdrv_ua = -ovp_drive * 1e6
+echo "ovp_gate_off_ns = $&gate_off_ns"
+echo "ovp_gate_max_v = $&ovp_gate_max_v"
+echo "ovp_gate_back_ns = $&gate_back_ns"
+echo "ovp_vdrv_ua = $&ovp_vdrv_ua"
+alterparam ovp_on=0
 
 * released: gate on vdrv, pump stopped; loss over ten cycles
 alterparam rstn=2.5

@@ -7,13 +7,13 @@
 + TRIM_FULL14 TRIM_FULL13 TRIM_FULL12 TRIM_FULL11 TRIM_FULL10 TRIM_FULL24 TRIM_FULL23 TRIM_FULL22 TRIM_FULL21 TRIM_FULL20
 
 * power stage and active diodes
-xpower AC CT VO1 VO2 VSS VDRV ndrvb pdrv fdrvb gn gp gf gscm power_stage
-xpump AC rstn_h VDRV VSS gscm scm_pump
+xpower AC CT VO1 VO2 VSS VDRV ndrvb pdrv fdrvb gn gp gf gscm rstn_h power_stage
+xpump AC rstn_h VDRV VSS gscm ovp scm_pump
 xad_n AC VSS VDDA VDRV vlp vln vbn vbp en_n_h fon full1 fast_h
 + TRIM_N_ON3 TRIM_N_ON2 TRIM_N_ON1 TRIM_N_ON0 TRIM_N_OFF3 TRIM_N_OFF2 TRIM_N_OFF1 TRIM_N_OFF0 ndrvb on_n ad_n
 xad_p AC VO2 VSS VDDA VDRV vlp vln vbn vbp en_p_h fon full2 fast_h
 + TRIM_P_ON3 TRIM_P_ON2 TRIM_P_ON1 TRIM_P_ON0 TRIM_P_OFF3 TRIM_P_OFF2 TRIM_P_OFF1 TRIM_P_OFF0 pdrv on_p ad_p
-xfw fw_h ovp trn trp rstn_h gn gp gf VDRV VSS fdrvb fon fw_driver
+xfw fw_h ovp trn trp rstn_h gn gp gf VDRV VSS fdrvb fon gscm fw_driver
 
 * bias, references and sensing
 xbias VDDA VSS VO1 vbn vbp rstn_h ovp VREF bias_por

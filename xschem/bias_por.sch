@@ -157,12 +157,6 @@ C {lab_pin.sym} 760 600 0 0 {name=l86 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 800 570 0 1 {name=l87 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 800 600 0 1 {name=l88 sig_type=std_logic lab=VDDA}
 T {one unit: low is high while the tap is below VREF/2} 740 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MTO l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 630 0 1 {name=l89 sig_type=std_logic lab=cso}
-C {lab_pin.sym} 1020 600 0 0 {name=l90 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1060 570 0 1 {name=l91 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1060 600 0 1 {name=l92 sig_type=std_logic lab=VDDA}
-T {tail} 1000 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 600 0 0 {name=MAO l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 630 0 1 {name=l93 sig_type=std_logic lab=cdo}
 C {lab_pin.sym} 1280 600 0 0 {name=l94 sig_type=std_logic lab=tapo}
@@ -175,30 +169,24 @@ C {lab_pin.sym} 1540 600 0 0 {name=l98 sig_type=std_logic lab=half}
 C {lab_pin.sym} 1580 570 0 1 {name=l99 sig_type=std_logic lab=cso}
 C {lab_pin.sym} 1580 600 0 1 {name=l100 sig_type=std_logic lab=cso}
 T {pair} 1520 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 600 0 0 {name=MDO l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 600 0 0 {name=MDO l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 570 0 1 {name=l101 sig_type=std_logic lab=cdo}
 C {lab_pin.sym} 1800 600 0 0 {name=l102 sig_type=std_logic lab=cdo}
 C {lab_pin.sym} 1840 630 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 600 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {mirror load} 1780 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MMO l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load, four units for the reset tail} 1780 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MMO l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l105 sig_type=std_logic lab=coo}
 C {lab_pin.sym} -20 800 0 0 {name=l106 sig_type=std_logic lab=cdo}
 C {lab_pin.sym} 20 830 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {mirror load} -40 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=MGO l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {as MDO} -40 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=MGO l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l109 sig_type=std_logic lab=lowo}
 C {lab_pin.sym} 240 800 0 0 {name=l110 sig_type=std_logic lab=coo}
 C {lab_pin.sym} 280 830 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 800 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {second stage} 220 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MLO l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 830 0 1 {name=l113 sig_type=std_logic lab=lowo}
-C {lab_pin.sym} 500 800 0 0 {name=l114 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 540 770 0 1 {name=l115 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 540 800 0 1 {name=l116 sig_type=std_logic lab=VDDA}
-T {second stage load} 480 845 0 0 0.2 0.2 {}
+T {second stage, short because its gate is most of the load on coo} 220 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 800 0 0 {name=MT1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 830 0 1 {name=l117 sig_type=std_logic lab=cs1}
 C {lab_pin.sym} 760 800 0 0 {name=l118 sig_type=std_logic lab=VBP}
@@ -324,32 +312,90 @@ C {lab_pin.sym} 1840 1170 0 1 {name=l197 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1840 1200 0 1 {name=l198 sig_type=std_logic lab=VDDA}
 T {logic} 1780 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MOP2 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 1 {name=l199 sig_type=std_logic lab=os2}
+C {lab_pin.sym} 20 1430 0 1 {name=l199 sig_type=std_logic lab=ovpr}
 C {lab_pin.sym} -20 1400 0 0 {name=l200 sig_type=std_logic lab=RSTN}
 C {lab_pin.sym} 20 1370 0 1 {name=l201 sig_type=std_logic lab=os1}
 C {lab_pin.sym} 20 1400 0 1 {name=l202 sig_type=std_logic lab=VDDA}
 T {logic} -40 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1400 0 0 {name=MOP3 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1430 0 1 {name=l203 sig_type=std_logic lab=OVP}
-C {lab_pin.sym} 240 1400 0 0 {name=l204 sig_type=std_logic lab=biasb}
-C {lab_pin.sym} 280 1370 0 1 {name=l205 sig_type=std_logic lab=os2}
-C {lab_pin.sym} 280 1400 0 1 {name=l206 sig_type=std_logic lab=VDDA}
-T {logic} 220 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1400 0 0 {name=MON1 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1370 0 1 {name=l207 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 540 1370 0 1 {name=l207 sig_type=std_logic lab=ovpr}
 C {lab_pin.sym} 500 1400 0 0 {name=l208 sig_type=std_logic lab=lowo}
 C {lab_pin.sym} 540 1430 0 1 {name=l209 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1400 0 1 {name=l210 sig_type=std_logic lab=VSS}
 T {logic} 480 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1400 0 0 {name=MON2 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1370 0 1 {name=l211 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 800 1370 0 1 {name=l211 sig_type=std_logic lab=ovpr}
 C {lab_pin.sym} 760 1400 0 0 {name=l212 sig_type=std_logic lab=RSTN}
 C {lab_pin.sym} 800 1430 0 1 {name=l213 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 1400 0 1 {name=l214 sig_type=std_logic lab=VSS}
 T {logic} 740 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1400 0 0 {name=MON3 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1370 0 1 {name=l215 sig_type=std_logic lab=OVP}
-C {lab_pin.sym} 1020 1400 0 0 {name=l216 sig_type=std_logic lab=biasb}
-C {lab_pin.sym} 1060 1430 0 1 {name=l217 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 1400 0 1 {name=l218 sig_type=std_logic lab=VSS}
-T {logic} 1000 1445 0 0 0.2 0.2 {}
+T {over-voltage comparator, on only before release and fed from VDDA, so that it works before the bias has settled} -40 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1640 0 0 {name=MTS l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 1 {name=l219 sig_type=std_logic lab=tsw}
+C {lab_pin.sym} -20 1640 0 0 {name=l220 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 20 1610 0 1 {name=l221 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 1640 0 1 {name=l222 sig_type=std_logic lab=VDDA}
+T {off after release} -40 1685 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 260 1640 0 0 {name=RT model=rhigh w=0.5u l=50u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 1610 0 0 {name=l223 sig_type=std_logic lab=tsw}
+C {lab_pin.sym} 260 1670 0 1 {name=l224 sig_type=std_logic lab=cso}
+T {tail, about 7 uA at the 2.6 V level} 220 1685 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 520 1640 0 0 {name=RLO model=rhigh w=0.5u l=340u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1610 0 0 {name=l225 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 520 1670 0 1 {name=l226 sig_type=std_logic lab=lowo}
+T {1 Mohm load, so lowo stays high with the tail off} 480 1685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1640 0 0 {name=MCO l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1610 0 1 {name=l227 sig_type=std_logic lab=coo}
+C {lab_pin.sym} 760 1640 0 0 {name=l228 sig_type=std_logic lab=rstd}
+C {lab_pin.sym} 800 1670 0 1 {name=l229 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 1640 0 1 {name=l230 sig_type=std_logic lab=VSS}
+T {holds MGO off after release and for 0.25 us after reset returns, while the mirror settles} 740 1685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1640 0 0 {name=MVP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1670 0 1 {name=l231 sig_type=std_logic lab=ovpb}
+C {lab_pin.sym} 1020 1640 0 0 {name=l232 sig_type=std_logic lab=ovpr}
+C {lab_pin.sym} 1060 1610 0 1 {name=l233 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1060 1640 0 1 {name=l234 sig_type=std_logic lab=VDDA}
+T {buffer} 1000 1685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1640 0 0 {name=MVN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1610 0 1 {name=l235 sig_type=std_logic lab=ovpb}
+C {lab_pin.sym} 1280 1640 0 0 {name=l236 sig_type=std_logic lab=ovpr}
+C {lab_pin.sym} 1320 1670 0 1 {name=l237 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 1640 0 1 {name=l238 sig_type=std_logic lab=VSS}
+T {half of MVP1} 1260 1685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1640 0 0 {name=MVP2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1670 0 1 {name=l239 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 1540 1640 0 0 {name=l240 sig_type=std_logic lab=ovpb}
+C {lab_pin.sym} 1580 1610 0 1 {name=l241 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1580 1640 0 1 {name=l242 sig_type=std_logic lab=VDDA}
+T {drives about 0.3 pF in scm_pump and fw_driver} 1520 1685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1640 0 0 {name=MVN2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 1610 0 1 {name=l243 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 1800 1640 0 0 {name=l244 sig_type=std_logic lab=ovpb}
+C {lab_pin.sym} 1840 1670 0 1 {name=l245 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1840 1640 0 1 {name=l246 sig_type=std_logic lab=VSS}
+T {half of MVP2} 1780 1685 0 0 0.2 0.2 {}
+T {both dividers also split capacitively at their dc ratios, so their taps keep that ratio on a fast start} -40 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1840 0 0 {name=CHU model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1810 0 0 {name=l247 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 0 1870 0 1 {name=l248 sig_type=std_logic lab=half}
+T {5 pF, so the pair gates cannot pull half up on a fast start} -40 1885 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1840 0 0 {name=CHD model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1810 0 0 {name=l249 sig_type=std_logic lab=half}
+C {lab_pin.sym} 260 1870 0 1 {name=l250 sig_type=std_logic lab=VSS}
+T {matched to CHU} 220 1885 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1840 0 0 {name=COT model=cap_cmim w=18.2u l=18.2u m=3 spiceprefix=X}
+C {lab_pin.sym} 520 1810 0 0 {name=l251 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 520 1870 0 1 {name=l252 sig_type=std_logic lab=tapo}
+T {3 units of 0.5 pF, as RO1 against RO2} 480 1885 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1840 0 0 {name=COB model=cap_cmim w=18.2u l=18.2u m=10 spiceprefix=X}
+C {lab_pin.sym} 780 1810 0 0 {name=l253 sig_type=std_logic lab=tapo}
+C {lab_pin.sym} 780 1870 0 1 {name=l254 sig_type=std_logic lab=VSS}
+T {10 units, against which the MAO gate is small} 740 1885 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 1840 0 0 {name=RD1 model=rhigh w=0.5u l=340u body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 1810 0 0 {name=l255 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 1040 1870 0 1 {name=l256 sig_type=std_logic lab=rstd}
+T {1 Mohm} 1000 1885 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1840 0 0 {name=CD1 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1810 0 0 {name=l257 sig_type=std_logic lab=rstd}
+C {lab_pin.sym} 1300 1870 0 1 {name=l258 sig_type=std_logic lab=VSS}
+T {0.2 pF} 1260 1885 0 0 0.2 0.2 {}

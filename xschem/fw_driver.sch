@@ -17,6 +17,7 @@ C {iopin.sym} -200 -250 0 0 {name=p6 lab=VDRV}
 C {iopin.sym} -200 -220 0 0 {name=p7 lab=VSS}
 C {opin.sym} -200 -190 0 0 {name=p8 lab=FDRVB}
 C {opin.sym} -200 -160 0 0 {name=p9 lab=FON}
+C {ipin.sym} -200 -130 0 0 {name=p200 lab=GSCM}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=M1
 l=0.4u
 w=4u
@@ -39,7 +40,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 380 -370 0 1 {name=p14 sig_type=std_logic lab=REQUEST_MID2}
-C {lab_pin.sym} 340 -400 0 0 {name=p15 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 340 -400 0 0 {name=p15 sig_type=std_logic lab=OVP_GO}
 C {lab_pin.sym} 380 -430 0 1 {name=p16 sig_type=std_logic lab=REQUEST_MID}
 C {lab_pin.sym} 380 -400 0 1 {name=p17 sig_type=std_logic lab=VDRV}
 T {as M1} 320 -355 0 0 0.2 0.2 {}
@@ -65,7 +66,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 900 -430 0 1 {name=p22 sig_type=std_logic lab=REQUEST_N}
-C {lab_pin.sym} 860 -400 0 0 {name=p23 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 860 -400 0 0 {name=p23 sig_type=std_logic lab=OVP_GO}
 C {lab_pin.sym} 900 -370 0 1 {name=p24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 -400 0 1 {name=p25 sig_type=std_logic lab=VSS}
 T {as M3} 840 -355 0 0 0.2 0.2 {}
@@ -533,3 +534,108 @@ C {lab_pin.sym} 1020 -670 0 1 {name=p113 sig_type=std_logic lab=GUARD_MID}
 C {lab_pin.sym} 980 -640 0 0 {name=p114 sig_type=std_logic lab=TRP}
 C {lab_pin.sym} 1020 -610 0 1 {name=p115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 -640 0 1 {name=p116 sig_type=std_logic lab=VSS}
+T {an over-voltage request waits for scm to be sensed off. After release OVP is low and this branch is idle} 60 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 800 0 0 {name=MS1
+l=3u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 830 0 1 {name=p201 sig_type=std_logic lab=SCM_LOW}
+C {lab_pin.sym} 80 800 0 0 {name=p202 sig_type=std_logic lab=GSCM}
+C {lab_pin.sym} 120 770 0 1 {name=p203 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 120 800 0 1 {name=p204 sig_type=std_logic lab=VDRV}
+T {weak, GSCM trips at 0.65 V} 60 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 800 0 0 {name=MS2
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 770 0 1 {name=p205 sig_type=std_logic lab=SCM_LOW}
+C {lab_pin.sym} 340 800 0 0 {name=p206 sig_type=std_logic lab=GSCM}
+C {lab_pin.sym} 380 830 0 1 {name=p207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 800 0 1 {name=p208 sig_type=std_logic lab=VSS}
+T {strong side of the GSCM sense} 320 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 800 0 0 {name=MS3
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 830 0 1 {name=p209 sig_type=std_logic lab=OVP_HOLD}
+C {lab_pin.sym} 600 800 0 0 {name=p210 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 640 770 0 1 {name=p211 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 640 800 0 1 {name=p212 sig_type=std_logic lab=VDRV}
+T {nand2, minimum} 580 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 800 0 0 {name=MS4
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 900 830 0 1 {name=p213 sig_type=std_logic lab=OVP_HOLD}
+C {lab_pin.sym} 860 800 0 0 {name=p214 sig_type=std_logic lab=SCM_LOW}
+C {lab_pin.sym} 900 770 0 1 {name=p215 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 900 800 0 1 {name=p216 sig_type=std_logic lab=VDRV}
+T {nand2, minimum} 840 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 800 0 0 {name=MS5
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 770 0 1 {name=p217 sig_type=std_logic lab=OVP_HOLD}
+C {lab_pin.sym} 1120 800 0 0 {name=p218 sig_type=std_logic lab=OVP}
+C {lab_pin.sym} 1160 830 0 1 {name=p219 sig_type=std_logic lab=OVP_MID}
+C {lab_pin.sym} 1160 800 0 1 {name=p220 sig_type=std_logic lab=VSS}
+T {nand2, minimum} 1100 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 800 0 0 {name=MS6
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 770 0 1 {name=p221 sig_type=std_logic lab=OVP_MID}
+C {lab_pin.sym} 1380 800 0 0 {name=p222 sig_type=std_logic lab=SCM_LOW}
+C {lab_pin.sym} 1420 830 0 1 {name=p223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 800 0 1 {name=p224 sig_type=std_logic lab=VSS}
+T {nand2, minimum} 1360 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1000 0 0 {name=MS7
+l=0.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 1030 0 1 {name=p225 sig_type=std_logic lab=OVP_GO}
+C {lab_pin.sym} 80 1000 0 0 {name=p226 sig_type=std_logic lab=OVP_HOLD}
+C {lab_pin.sym} 120 970 0 1 {name=p227 sig_type=std_logic lab=VDRV}
+C {lab_pin.sym} 120 1000 0 1 {name=p228 sig_type=std_logic lab=VDRV}
+T {drives M2 and M4} 60 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1000 0 0 {name=MS8
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 970 0 1 {name=p229 sig_type=std_logic lab=OVP_GO}
+C {lab_pin.sym} 340 1000 0 0 {name=p230 sig_type=std_logic lab=OVP_HOLD}
+C {lab_pin.sym} 380 1030 0 1 {name=p231 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1000 0 1 {name=p232 sig_type=std_logic lab=VSS}
+T {half of MS7} 320 1045 0 0 0.2 0.2 {}

@@ -53,13 +53,13 @@ C {lab_pin.sym} 720 170 0 0 {name=l31 lab=FLY1}
 C {lab_pin.sym} 680 200 0 0 {name=l32 lab=RSTN}
 C {lab_pin.sym} 720 230 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 720 200 0 0 {name=l34 lab=VSS}
-T {joins the gate to vdrv after release; before it, its well diode keeps the gate within a diode of vdrv} -120 380 0 0 0.2 0.2 {}
+T {joins the gate to vdrv after release; before it, its well diode keeps the gate within a diode of vdrv unless MHB is open} -120 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MH l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 0 {name=l35 lab=VDRV}
+C {lab_pin.sym} 20 470 0 0 {name=l35 lab=JOIN}
 C {lab_pin.sym} -20 500 0 0 {name=l36 lab=RSTG}
 C {lab_pin.sym} 20 530 0 0 {name=l37 lab=GATE}
 C {lab_pin.sym} 20 500 0 0 {name=l38 lab=GATE}
-T {inverter supplied from the gate, so MH stays off while the pump is above vdrv} 580 380 0 0 0.2 0.2 {}
+T {inverter supplied from the gate, so MH stays off while the pump is above vdrv or pulled low} 580 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 500 0 0 {name=MIP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 470 0 0 {name=l39 lab=GATE}
 C {lab_pin.sym} 680 500 0 0 {name=l40 lab=RSTN}
@@ -75,3 +75,22 @@ C {ipin.sym} -400 -370 0 0 {name=p2 lab=RSTN}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=VDRV}
 C {iopin.sym} -400 -310 0 0 {name=p4 lab=VSS}
 C {opin.sym} -400 -280 0 0 {name=p5 lab=GATE}
+C {ipin.sym} -400 -250 0 0 {name=p6 lab=OVP}
+T {stops the pump on an over-voltage request, as MOFF} -120 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MOVP l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l47 lab=FLY1}
+C {lab_pin.sym} -20 800 0 0 {name=l48 lab=OVP}
+C {lab_pin.sym} 20 830 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 20 800 0 0 {name=l50 lab=VSS}
+T {takes the 43 pF scm gate below the 0.65 V sense level of fw_driver in about 4 ns} 580 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 800 0 0 {name=MGD l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 770 0 0 {name=l51 lab=GATE}
+C {lab_pin.sym} 680 800 0 0 {name=l52 lab=OVP}
+C {lab_pin.sym} 720 830 0 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 720 800 0 0 {name=l54 lab=VSS}
+T {opens the path from vdrv through MH while MGD holds the gate low. Twice MH, so the join after release stays stiff} -120 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MHB l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=l55 lab=VDRV}
+C {lab_pin.sym} -20 1100 0 0 {name=l56 lab=OVP}
+C {lab_pin.sym} 20 1130 0 0 {name=l57 lab=JOIN}
+C {lab_pin.sym} 20 1100 0 0 {name=l58 lab=VDRV}
