@@ -1,10 +1,10 @@
 scm_pump: SCM gate against tank swing amplitude during reset, and the pump after release
 
-.param amp=1 vo1=0 vdrv=0 rstn=0 ovp_on=0
+.param amp=1 vo1=0 vdrv=0 rstn=0 ovp_on=0 released=0 supply={vdd}
 
 vo1 vo1 0 {vo1}
-vdrv vdrv 0 {vdrv}
-vrstn rstn 0 {rstn}
+vdrv vdrv 0 {released > 0.5 ? supply : vdrv}
+vrstn rstn 0 {released > 0.5 ? supply : rstn}
 vovp ovp 0 pwl(0 0 5u 0 5.001u {2.6 * ovp_on} 7u {2.6 * ovp_on} 7.001u 0)
 vtank tank vo1 sin(0 {amp} 6.78meg)
 vmeter tank ac 0
@@ -60,8 +60,7 @@ echo "ovp_vdrv_ua = $&ovp_vdrv_ua"
 alterparam ovp_on=0
 
 * released: gate on vdrv, pump stopped; loss over ten cycles
-alterparam rstn=2.5
-alterparam vdrv=2.5
+alterparam released=1
 reset
 tran 1n 3u
 let window = 10 / 6.78e6

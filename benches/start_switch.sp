@@ -3,7 +3,7 @@ start_switch: current through the start devices across SCM before and after rese
 .param vo1=1.0 rstn=0 amp=0
 
 vo1 vo1 0 {vo1}
-vo2 vo2 0 2.5
+vo2 vo2 0 {vdd}
 vrstn rstn 0 {rstn}
 vct ct_s vo1 dc 0 sin(0 {amp} 6.78meg)
 vmeter ct_s ct 0

@@ -3,8 +3,8 @@ well_standin: switched bodies of S0X and SCM against 1 V/ns edges on AC and CT, 
 .param edge=1.9n
 
 vo1 vo1 0 1.2
-vo2 vo2 0 2.5
-vrstn rstn 0 2.5
+vo2 vo2 0 {vdd}
+vrstn rstn 0 {vdd}
 * AC and CT from VO1 down past VSS, up past VO2 and back, each edge at 1 V/ns
 vac ac 0 pwl(0 1.2 20n 1.2 {20n + edge} -0.7 60n -0.7 {60n + 3.9n} 3.2 100n 3.2 {100n + 2n} 1.2 140n 1.2)
 vct ct 0 pwl(0 1.2 20n 1.2 {20n + edge} -0.7 60n -0.7 {60n + 3.9n} 3.2 100n 3.2 {100n + 2n} 1.2 140n 1.2)
