@@ -26,6 +26,23 @@ light load) was studied first and gave the better PCE but the worse regulation a
 holds fast-stop mode at all loads. The stop taps of the active diodes are built but unused in this law, and
 the output comparators have no reserve level.
 
+Before reset release
+--------------------
+Until ``bias_por`` releases reset, the rectifier is a passive doubler on the body diodes of MN and MP. The selector
+holds its outputs low and the guard is disarmed. SCM's gate is driven by ``scm_pump`` from AC and is held no lower
+than a diode below VDRV, and the start devices across SCM, each diode-connected through 2 kohm, return C2's current
+while SCM is still off.
+
+When VO2 passes the over-voltage level (2.6 V) before release, the freewheel is entered in this order:
+
+1. ``bias_por`` raises OVP, which stops the pump, pulls SCM's gate to VSS and opens the gate's path to VDRV.
+2. ``fw_driver`` passes the request once SCM's gate is sensed below 0.65 V, and S0X closes. In the gap the
+   start devices carry the coil current through C2, which keeps CT within about 2 V of VO1.
+3. When VO2 falls back below the level, S0X opens at once and SCM's gate returns to VDRV.
+
+At release the start devices are switched off, with their gates tied to the lower of CT and VO1, SCM's gate
+is joined to VDRV, the over-voltage comparator is switched off, and the rules above apply.
+
 Thresholds
 ----------
 .. list-table::

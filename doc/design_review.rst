@@ -89,9 +89,9 @@ S1 to S4. Runs named "pending" are not built yet and stand in ``signoff/pending`
      - blocking
      - The selector resets into fast-stop mode and freewheel and holds freewheel for three rising edges
        after reset, so the coil settles to its freewheel current before the first pulse.
-     - ``make startup_strong`` (transistor cold start, not in CI): VO1 now stays within 1.257 V after release,
-       but VO2 reaches 2.664 V and MN 3.33 V after single-output stops, so it still fails (design failures,
-       pending)
+     - ``make startup_strong`` (transistor cold start, not in CI): after release VO1 reached 1.257 V with
+       commit 173209e and 1.278 V in the last run, and VO2 starts above 2.625 V because reset is released
+       late, so it still fails (design failures, pending)
    * - S2
      - At k = 0.05 and 1 kohm the restart cost and the wait for an edge take VO1 below 1.14 V while the pce
        row passes.
@@ -145,10 +145,10 @@ models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from
      - The isolated-well junctions of S0X and SCM (about 13 and 17 pF) were left out of the simulated netlist,
        and their bodies followed AC through switches with a 3 ns time constant.
      - serious
-     - Built with the parking circuit (13 and 17 pF capacitors, with the deep n-well on VO2, so the junctions
-       stay reverse-biased and no diode was kept) and left out with it. The macro's ``power_stage`` still has
-       no stand-in.
-     - pending (isolbox_standin)
+     - ``power_stage`` has a stand-in: a 13 pF (S0X) and a 17 pF (SCM) linear capacitor with a plain diode
+       from each p-well to its deep n-well, both deep n-wells on VO2. The body switches are 400 and 500 um.
+     - well_standin bench at every corner (bodies within 0.74 V of a 1 V/ns edge, design failures),
+       ``make startup_strong``; the regulation and pce decks include it but have not been run with it
    * - N4
      - FULL plus the driver chain took 3.7 to 4.7 ns at tt, which leaves VO1 near 1.29 V at k = 0.08, and no
        row held the stop path.
@@ -197,9 +197,11 @@ models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from
    * - P2
      - A park leaves 1.2 to 1.3 V across SCM, above the start devices' 0.6 V, so C2 drains through them.
      - serious
-     - Built with the parking circuit (start devices behind switches that reset release opens) and left out
-       with it. The fast-stop law never parks, so the macro keeps its start devices on.
-     - pending (start_switch)
+     - Each start device is diode-connected through 2 kohm until reset release, when a switch on
+       ``bias_por``'s RSTN ties its gate to the lower of CT and VO1. The fast-stop law never parks, so after
+       release SCM leaves at most tens of mV across them.
+     - start_switch bench at every corner: 83 to 139 mA at 1.2 V before release, 7 to 11 uA at 50 mV after
+       (design failures)
    * - P3
      - Three cycles of forced freewheel after reset release take VO2 from 2.2 V to 1.97 V at 1 kohm, below its
        own release level.
@@ -211,9 +213,13 @@ models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from
      - The interlock kept S0X off while ``scm_pump`` held SCM on, so the over-voltage freewheel could not act
        before release.
      - blocking
-     - Built with the parking circuit and left out with it. In the macro the request still meets the
-       interlock, and ``make startup_strong`` shows VO2 at 2.87 V before release.
-     - pending (cold_start_strong, ovp_interlock)
+     - The request stops ``scm_pump`` and pulls SCM's gate low, ``fw_driver`` closes S0X only once that gate
+       is sensed below 0.65 V, and start devices of 2400 um hold CT in the gap. ``bias_por``'s over-voltage
+       comparator no longer waits for the bias, so the request also rises on the fast ramp of the k = 0.08
+       start, where it never rose before.
+     - ovp_interlock bench at every corner (S0X closes 6.8 to 8.9 ns after the request, after SCM), scm_pump
+       bench, ``make startup_strong`` (VO2 held at 2.74 V before release, still failing on stress, design
+       failures)
    * - P5
      - The block budgets added to 201 uA against the 180 uA row.
      - serious

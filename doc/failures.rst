@@ -44,6 +44,18 @@ regulation_weak, 0.3 us, reltol 1e-3 and a 2 ns maximum step). Fix, for simulati
 are left out of the power_stage schematic and a note beside S0X says so. The body nodes keep their switches
 and bleeds.
 
+``power_stage`` now carries a stand-in for these junctions: a linear capacitor (13 pF for S0X, 17 pF for SCM)
+and a plain diode from each p-well to its deep n-well, with both deep n-wells on VO2. The plain diode has no knee
+and no breakdown, and the load_step deck finds its operating point with it, where the kit's antenna diode did
+not (hand run of that deck to 5 ns, commit 3d32683, schematic). With the wells in place the 20 um body switches
+were too slow: an AC edge of 1 V/ns left the S0X body 1.31 V above AC for 3 ns, and the bodies took 8.7 and
+19.7 ns to follow AC and CT (well_standin with 20 um switches, hand run, tt, schematic). Fix: body switches of
+400 um (S0X) and 500 um (SCM). A body now rises at most 0.65 to 0.74 V above AC or CT, for 0.38 to 0.62 ns, and
+follows within 0.22 ns (well_standin at the four corners, commit 6806f4d, schematic). The stand-in adds 17 pF at
+AC while AC is more than a threshold below VO1 (26.3 pF against 9.2 pF for the power stage at AC 0.6 V and
+6.78 MHz, hand run, tt), which the decks do not take off C2. It also costs run time: 0.3 us of the load_step
+deck took 159 s of analysis against 148 s for the previous circuit (hand runs side by side, tt, schematic).
+
 Whole-circuit run over ten minutes
 ----------------------------------
 A 100-cycle whole-circuit run does not fit in ten minutes on one thread, which the plan counts as its own
@@ -410,10 +422,81 @@ Over-voltage before release in the k = 0.08 cold start
 ------------------------------------------------------
 With stress judged from t = 0, the k = 0.08 cold start fails before reset release. VO2 reaches 2.87 V before the
 release at 1.82 us although the over-voltage level reads 2.60 V, AC peaks at 3.70 V, and the worst device is a
-transistor of ad_p at 4.23 V (``make startup_strong``, tt, commit 9b402d5, schematic). The over-voltage request
-of ``bias_por`` does not bring VO2 back below its level through fw_driver and scm_pump. After release VO1 stays
+transistor of ad_p at 4.23 V (``make startup_strong``, tt, commit 9b402d5, schematic). After release VO1 stays
 within 1.245 V, VO2 reaches 2.87 V and reset is not asserted again. ``bias_por`` itself stays between -0.05 V and
-VO2, and its worst device sees 2.92 V in the same run, so the floating start node is gone. Not fixed here: the
-over-voltage path through the interlock belongs to the driver rework for the new law. The run of
+VO2, and its worst device sees 2.92 V in the same run, so the floating start node is gone. The run of
 ``make startup`` (k = 0.05, 40 us) was stopped after 2.1 us of simulated time in 9 minutes, because it could not
 finish within the session, so it has no figure.
+
+The over-voltage request never rose in that start (hand run of the same deck to 2.5 us, commit 669525b,
+schematic). VO2 passed 2.6 V at about 2.2 V/us, and the beta multiplier of ``bias_por`` only settled once VDDA
+passed about 2.3 V, so the request, which waited for the bias and ran its comparator on one unit of bias
+current, was still low when reset was released at 1.9 us. The pair gates of the three comparators also pulled
+the VREF/2 node, which sits behind 1.2 Mohm, up to 0.81 V while their tails came up. Driven with the same VO2
+and VO1, ``bias_por`` alone raises the request at VO2 2.98 V and releases reset at 2.82 V (hand runs, tt,
+schematic). Had the request risen, ``fw_driver`` would have closed S0X with SCM still on, since it did not look
+at SCM.
+
+Fix: the over-voltage comparator is on only before release and is fed from VDDA through a 150 kohm tail, so
+neither it nor the request waits for the bias. VREF/2 is split by 5 pF to VREF and 5 pF to VSS, and the
+over-voltage tap by 1.5 pF and 5 pF in the ratio of its resistors, so both keep their ratios on a fast ramp.
+With VO2 following the cold start, the request now rises at 2.692 to 2.699 V, and with VO1 rising as well reset
+is released at 2.48 V at tt and 2.53 to 2.60 V at the other corners (``ovp_interlock`` at the four corners,
+commit 6806f4d, schematic). The slow-ramp levels stay in their rows: over-voltage 2.583 to 2.586 V, release
+2.192 to 2.197 V (VO2) and 0.995 to 0.999 V (VO1) at the four corners (bias_por_levels, commit 3d32683,
+schematic). The cell draws 7.5 uA at tt after release, against 8.5 uA before (bias_startup, same commit), and
+every bias_startup row still holds at the four corners.
+
+The request now also opens SCM before S0X closes. In ``scm_pump`` it grounds the first flying node as reset
+release does, pulls SCM's gate below 0.65 V within 3.3 to 4.2 ns and holds it there, and opens the gate's path to
+VDRV, through which MH's well diode would otherwise hold the gate a diode below VDRV. The gate is back above
+VO1 + 0.6 V 22 to 24 ns after the request ends (scm_pump at the four corners, commit 6806f4d, schematic).
+``fw_driver`` passes the request to S0X only once it senses the gate below 0.65 V.
+
+The k = 0.08 cold start with these changes still fails (``make startup_strong``, tt, commit 42cbfce, schematic).
+VO2 passed 2.6 V at 1.800 us, the request rose 24 ns later with VO2 at 2.742 V, SCM was sensed off 1.7 ns after it
+and S0X closed 4.9 ns after it, so VO2 rose no further. Reset was released at 1.889 us with VO1 at 1.207 V and VO2
+at 2.725 V, and was not asserted again in the 55 cycles that followed. Before release AC peaked at 3.56 V and the
+worst device was again a transistor of ad_p, at 3.73 V. After release VO2 stayed within 2.474 to 2.725 V, its peak
+being the level at release, and VO1 within 1.181 to 1.278 V, the peak coming from a VO1 half at 6.73 us. Two causes
+remain and are not fixed here. The release comparators still run on the bias, which settled only after 2 us in this
+run, so reset was released with VO2 0.5 V past its level. And at the currents of this start AC peaks about 0.8 V
+above VO2, so VO2 must stay below about 2.5 V to keep AC at 3.3 V, below the 2.55 to 2.65 V window of the
+over-voltage row.
+
+Series start switches block the start path
+------------------------------------------
+The start switches of the parking circuit, an 800 um PMOS in series with each start device with its gate on
+reset and its well on VO2, nearly open the start path before release. They pass 2.3 uA at 0.8 V across SCM with
+VO1 at 0.2 V, against 2.1 mA for the 400 um start devices alone, and at most 3 uA from VO1 into CT with VO1 up
+to 1 V (DC sweeps of both arrangements, hand runs, tt, schematic). A PMOS with its gate on VSS needs its source a
+threshold above VSS, and the well on VO2 adds body effect. Fix: each start device stays diode-connected through
+2 kohm from its drain to its gate, and from release a 4 um NMOS driven by RSTN ties its gate to BS, the lower of
+CT and VO1. Before release the path is that of plain diodes (83 to 139 mA at 1.2 V at the four corners), except
+that with VO1 at 0.4 V CT below VSS turns on the switch of MST2 and takes the current at -1.6 V from 308 to
+113 mA at tt. After release it carries 7 to 11 uA at 50 mV, the most that SCM leaves across it, and 1.9 to
+11.4 mA at 1.2 V (start_switch at the four corners, commit 6806f4d, schematic).
+
+The k = 0.05 cold start still releases reset at 3.96 us, against 3.95 us before, with VO2 at most 2.45 V and
+3.17 V on MP before release (hand run of the startup deck to 6 us, commit 42cbfce, schematic).
+
+SCM opened under the coil current lifts CT
+------------------------------------------
+The first run of the over-voltage handshake stopped with "timestep too small" 5 ns after the request, with CT
+at 4.7 V (ovp_interlock, tt, start devices of 400 um, working tree before commit 3d32683, schematic). Once SCM
+is open and before S0X closes, the coil current leaves C2 for the AC node, AC runs to a body diode, and CT
+follows it at C2's voltage, because the start devices carried only 55 mA at 1.6 V. Fix: start devices of
+2400 um, which carry 0.3 A at 1.7 V, and a 20 um PMOS that ties the MST1 gate to CT before release, because the
+2 kohm tie takes 10 ns and CT moves within 1 to 2 ns. With the larger devices alone CT still reached 3.63 V. With
+both, CT peaks at 2.66 to 3.07 V and SCM's gate-drain voltage at 2.04 to 2.25 V while the freewheel is entered,
+SCM is sensed off 3.6 to 4.6 ns and S0X closes 6.8 to 8.9 ns after the request, and the two gates are never
+above VO1 together (ovp_interlock at the four corners, commit 6806f4d, schematic). The worst device of that
+bench is S0X at 3.47 to 3.64 V, from AC peaking above the request's level before the request rises.
+
+Over-voltage request pulsed when reset returned
+-----------------------------------------------
+With its tail off after release, the over-voltage comparator woke with an empty mirror whenever reset returned,
+and the request pulsed to 1.8 V and 2.5 V at the two returns of reset in bias_por_levels (tt, working tree before
+commit 3d32683, schematic), which would have closed S0X. Fix: MCO holds the second stage off for 0.25 us after
+reset returns, through 1 Mohm and 0.2 pF on its gate. The request then stays below 21 uV after the first release
+at the four corners (bias_por_levels, commit 3d32683, schematic).

@@ -12,7 +12,7 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
    coil A  AC ---+-- MP --+--------------------------->  |              |
                  +-- MN ------ VSS                       RL2           VO1 ---- C_O1 ---- VSS
                  +-- S0X ----- VO1 --- coil B                           |
-   C2 --- CT --- SCM (start diodes across) --- VO1                      RL1
+   C2 --- CT --- SCM (start devices across) --- VO1                     RL1
                   gate: scm_pump from AC in reset, VDRV after
 
    ad_n, ad_p      common-gate active-diode comparators, trimmed on and off ladders, pre-drivers;
@@ -21,10 +21,10 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
    out_comp x2     FULL level of VO1, and of VO2 through vo2_divider, each with a 5-bit offset trim
    guard           AC past a rail by 0.4 V
    bias_por        beta multiplier, reset and over-voltage levels as ratios of VREF
-   scm_pump        two-stage pump from AC onto the SCM gate until reset release
+   scm_pump        two-stage pump from AC onto the SCM gate until reset release or an over-voltage request
    shift_up/down   1.2 V <-> 2.5 V
    selector        freewheel, enables and fast-stop mode from CLK
-   fw_driver       S0X drive with break-before-make interlock
+   fw_driver       S0X drive with break-before-make interlock, over-voltage request once SCM is sensed off
 ```
 
 ## Results
@@ -34,9 +34,11 @@ whole-circuit run takes 50 to 65 minutes on one thread of this machine for regul
 minutes for regulation_weak, and twelve such runs do not fit CI's time on eight cores. The sign-off in CI
 therefore runs regulation_strong in full and stops regulation_weak and pce at 30 minutes, so their rows have
 no figure in CI and stand in `signoff/pending`. The whole-circuit figures below come from full runs: the
-trial sign-off of commit 31b9f20 with 75-minute limits (marked T, the circuit of this tree), and the sign-off
-of commit 173209e (marked P), whose circuit differs from this tree in bias_por, the trims and the ladder
-segments.
+trial sign-off of commit 31b9f20 with 75-minute limits (marked T), and the sign-off of commit 173209e
+(marked P), whose circuit also differs in bias_por, the trims and the ladder segments. Since T, power_stage,
+scm_pump, fw_driver and bias_por have changed for the over-voltage freewheel before release, the start devices
+and the isolated wells (`doc/failures.rst`), and the rows they bear on were run again as block benches at
+commit 3d32683 (marked B).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -52,14 +54,15 @@ segments.
 | trim_error / trim_range (mV, 20 samples) | 6 / 30 | 2.24 to 5.55 / 31.35 to 34.68 T | | | |
 | full_level_vo1 / full_level_vo2 trimmed (mV, 20 samples) | 3 / 6 | -1.65 to 0.65 / -2.5 to 1.3 T | | | |
 | full_delay (ns) | 3 | 2.47 T | 2.48 T | 2.91 T | 2.46 T |
-| bias_startup (us), 5 us / 100 ns / ripple ramp | 5 | 0 / 0.61 / 0 T | 0 / 0.72 / 0.57 T | 0 / 0.77 / 0 T | 0 / 0.64 / 0 T |
-| bias_current (uA, one nmos unit) | 0.5 to 2 | 1.03 T | 0.77 T | 1.06 T | 1.44 T |
-| bias_rails (V past a rail) | 0.5 | 0.09 T | 0.12 T | 0.05 T | 0.04 T |
-| ovp_level / release_level_vo2 / release_level_vo1 (V) | 2.55-2.65 / 2.15-2.25 / 0.95-1.05 | 2.596 / 2.199 / 0.999 T | 2.593 / 2.197 / 0.998 T | 2.595 / 2.198 / 0.999 T | 2.598 / 2.199 / 1.000 T |
+| bias_startup (us), 5 us / 100 ns / ripple ramp | 5 | 0 / 0.59 / 0 B | 0 / 0.64 / 0 B | 0 / 0.73 / 0 B | 0 / 0.59 / 0 B |
+| bias_current (uA, one nmos unit) | 0.5 to 2 | 1.02 B | 0.76 B | 1.05 B | 1.43 B |
+| bias_rails (V past a rail) | 0.5 | 0.09 B | 0.12 B | 0.05 B | 0.04 B |
+| ovp_level / release_level_vo2 / release_level_vo1 (V) | 2.55-2.65 / 2.15-2.25 / 0.95-1.05 | 2.585 / 2.195 / 0.998 B | 2.583 / 2.192 / 0.995 B | 2.584 / 2.194 / 0.997 B | 2.586 / 2.197 / 0.999 B |
+| ovp_cold_start (V, project row, reported) | | 2.695 B | 2.694 B | 2.699 B | 2.692 B |
 | ladder_loop_stability (deg) | 45 | 79.4 T | 98.1 T | 75.7 T | 65.4 T |
 | guard_delay (ns) | 3 at slow_cold | | 2.78 T | | |
 | shift_up_delay / shift_down_delay (ns) | 3 | 1.12 / 0.85 T | 1.45 / 1.09 T | 1.51 / 1.11 T | 0.93 / 0.73 T |
-| stop_path (ns, project row) | 3.5 | 6.44 T | 7.08 T | operating point fails T | 6.12 T |
+| stop_path (ns, project row) | 3.5 | 6.45 B | 7.08 T | operating point fails T | 6.12 T |
 | settle, model_agreement, logic rows | | not built | | | |
 
 The typical regulation rows are missed after their recorded attempts (`doc/failures.rst`). stress_strong is
@@ -71,13 +74,14 @@ this topology at the specified point: the loss floor at one park a cycle, from t
 
 The ladder_loop bench breaks the loop at the probe resistor in front of the amplifier's input, not at its
 output as the row's wording says: breaking at the output node, which drives a Miller-loaded gate, gave a phase
-curve that was not understood. `benches/ad_swing.sp` (threshold error while AC swings like the tank) and
-`benches/scm_pump.sp` (SCM gate against tank amplitude) are run by hand and have no row.
+curve that was not understood. `benches/ad_swing.sp` (threshold error while AC swings like the tank) is run by
+hand and has no row. The block benches scm_pump, ovp_interlock, start_switch and well_standin of
+`signoff/hawdor.toml` print their figures without rows, apart from the reported ovp_cold_start.
 
-Outside CI, `make startup_strong` (k = 0.08, 10 kohm, judged from t = 0) fails before reset release, with VO2
-at 2.87 V and 4.23 V on a device of ad_p, because the over-voltage request still meets the SCM/S0X interlock
-(commit 9b402d5). The crossed corners are in `doc/crossed_corners.rst`, and the solver settings tried for the
-whole-circuit run time in `doc/failures.rst`.
+Outside CI, `make startup_strong` (k = 0.08, 10 kohm, judged from t = 0) still fails (commit 42cbfce). The
+over-voltage freewheel now holds VO2 at 2.74 V before release, against 2.87 V before, but AC peaks at 3.56 V and a
+device of ad_p sees 3.73 V, and after release VO1 reaches 1.278 V (`doc/failures.rst`). The crossed corners are in
+`doc/crossed_corners.rst`, and the solver settings tried for the whole-circuit run time in `doc/failures.rst`.
 
 ## Use
 
