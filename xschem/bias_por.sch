@@ -335,7 +335,7 @@ C {lab_pin.sym} 20 1670 0 1 {name=l219 sig_type=std_logic lab=tsw}
 C {lab_pin.sym} -20 1640 0 0 {name=l220 sig_type=std_logic lab=RSTN}
 C {lab_pin.sym} 20 1610 0 1 {name=l221 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 1640 0 1 {name=l222 sig_type=std_logic lab=VDDA}
-T {off after release} -40 1685 0 0 0.2 0.2 {}
+T {off after release, 2 um for the 7 uA tail} -40 1685 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 260 1640 0 0 {name=RT model=rhigh w=0.5u l=50u body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1610 0 0 {name=l223 sig_type=std_logic lab=tsw}
 C {lab_pin.sym} 260 1670 0 1 {name=l224 sig_type=std_logic lab=cso}
@@ -355,7 +355,7 @@ C {lab_pin.sym} 1060 1670 0 1 {name=l231 sig_type=std_logic lab=ovpb}
 C {lab_pin.sym} 1020 1640 0 0 {name=l232 sig_type=std_logic lab=ovpr}
 C {lab_pin.sym} 1060 1610 0 1 {name=l233 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1060 1640 0 1 {name=l234 sig_type=std_logic lab=VDDA}
-T {buffer} 1000 1685 0 0 0.2 0.2 {}
+T {buffer, minimum} 1000 1685 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1640 0 0 {name=MVN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1610 0 1 {name=l235 sig_type=std_logic lab=ovpb}
 C {lab_pin.sym} 1280 1640 0 0 {name=l236 sig_type=std_logic lab=ovpr}
@@ -394,7 +394,7 @@ T {10 units, against which the MAO gate is small} 740 1885 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1040 1840 0 0 {name=RD1 model=rhigh w=0.5u l=340u body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1810 0 0 {name=l255 sig_type=std_logic lab=RSTN}
 C {lab_pin.sym} 1040 1870 0 1 {name=l256 sig_type=std_logic lab=rstd}
-T {1 Mohm} 1000 1885 0 0 0.2 0.2 {}
+T {1 Mohm, with CD1 about 0.25 us} 1000 1885 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 1840 0 0 {name=CD1 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1810 0 0 {name=l257 sig_type=std_logic lab=rstd}
 C {lab_pin.sym} 1300 1870 0 1 {name=l258 sig_type=std_logic lab=VSS}
