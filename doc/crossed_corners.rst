@@ -53,8 +53,9 @@ Results
 The figures below come from ``make crossed CROSSED_JOBS=1`` with the stop path left out, that is
 ``signoff sim -j 1 benches/crossed.toml bias_por_levels bias_startup ad_delay ladder_loop out_comp_threshold
 guard_delay shift_delay --corner slow_cold_high,slow_hot_high,fast_hot_low,fast_cold_high,slow_bcs_cold,fast_wcs_hot``
-at commit 9d0e4e5, on schematics. Each limit is the one of the row that holds the figure at the sign-off
-corners. The delay rows of the active diodes and the guard are set at slow_cold only, and are compared here
+at commit 9d0e4e5, on schematics. bias_por has changed since (over-voltage comparator before release, its
+buffered output and the capacitors on its dividers), and its rows were not run again at the crossed corners.
+Each limit is the one of the row that holds the figure at the sign-off corners. The delay rows of the active diodes and the guard are set at slow_cold only, and are compared here
 with the same numbers.
 
 .. list-table::

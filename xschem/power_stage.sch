@@ -132,24 +132,15 @@ C {lab_pin.sym} 3120 570 0 0 {name=l83 lab=STG2}
 C {lab_pin.sym} 3080 600 0 0 {name=l84 lab=RSTN}
 C {lab_pin.sym} 3120 630 0 0 {name=l85 lab=BS}
 C {lab_pin.sym} 3120 600 0 0 {name=l86 lab=BS}
-T {isolbox stand-in: the kit's isolbox model stalls the transient, so a linear capacitor and a plain diode stand in for each p-well to deep n-well junction. Both deep n-wells are tied to VO2, the highest rail, so the junctions stay reverse-biased.} 680 500 0 0 0.2 0.2 {}
+T {isolbox stand-in: the kit's isolbox model stalls the transient, so a linear capacitor stands in for each p-well to deep n-well junction. Both deep n-wells are tied to VO2, the highest rail, so the junctions stay reverse-biased, and their diodes are left out because as plain diodes they stalled the operating point at the slow corners.} 680 500 0 0 0.2 0.2 {}
 T {s0x p-well to deep n-well} 680 600 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 700 0 0 {name=CBF m=1 value=13p}
 C {lab_pin.sym} 800 670 0 0 {name=l87 lab=VO2}
 C {lab_pin.sym} 800 730 0 0 {name=l88 lab=BF}
-T {the same junction as a plain diode} 980 600 0 0 0.2 0.2 {}
-C {devices/diode.sym} 1100 700 0 0 {name=DBF model=dwell area=1}
-C {lab_pin.sym} 1100 670 0 0 {name=l89 lab=BF}
-C {lab_pin.sym} 1100 730 0 0 {name=l90 lab=VO2}
 T {scm p-well to deep n-well} 1280 600 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1400 700 0 0 {name=CBS m=1 value=17p}
 C {lab_pin.sym} 1400 670 0 0 {name=l91 lab=VO2}
 C {lab_pin.sym} 1400 730 0 0 {name=l92 lab=BS}
-T {as DBF} 1580 600 0 0 0.2 0.2 {}
-C {devices/diode.sym} 1700 700 0 0 {name=DBS model=dwell area=1}
-C {lab_pin.sym} 1700 670 0 0 {name=l93 lab=BS}
-C {lab_pin.sym} 1700 730 0 0 {name=l94 lab=VO2}
-C {devices/code_shown.sym} 2000 660 0 0 {name=MODELS only_toplevel=false value=".model dwell d(is=1e-12 n=1 rs=1)"}
 T {ties the MST1 gate to CT in about 1 ns before release once CT is above about 1 V, because CT moves within ns after SCM opens} 3280 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3400 600 0 0 {name=MSP1 l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 570 0 0 {name=l95 lab=CT}
