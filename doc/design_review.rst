@@ -145,8 +145,10 @@ models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from
      - The isolated-well junctions of S0X and SCM (about 13 and 17 pF) were left out of the simulated netlist,
        and their bodies followed AC through switches with a 3 ns time constant.
      - serious
-     - ``power_stage`` has a stand-in: a 13 pF (S0X) and a 17 pF (SCM) linear capacitor with a plain diode
-       from each p-well to its deep n-well, both deep n-wells on VO2. The body switches are 400 and 500 um.
+     - ``power_stage`` has a stand-in: a 13 pF (S0X) and a 17 pF (SCM) linear capacitor from each p-well to
+       its deep n-well, both deep n-wells on VO2, so the junctions stay reverse-biased. Their plain diodes
+       stalled the operating point of regulation_strong at slow_cold and slow_hot and are left out. The body
+       switches are 400 and 500 um.
      - well_standin bench at every corner (bodies within 0.74 V of a 1 V/ns edge, design failures),
        ``make startup_strong``; the regulation and pce decks include it but have not been run with it
    * - N4

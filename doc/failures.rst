@@ -55,6 +55,12 @@ follows within 0.22 ns (well_standin at the four corners, commit 6806f4d, schema
 AC while AC is more than a threshold below VO1 (26.3 pF against 9.2 pF for the power stage at AC 0.6 V and
 6.78 MHz, hand run, tt), which the decks do not take off C2. It also costs run time: 0.3 us of the load_step
 deck took 159 s of analysis against 148 s for the previous circuit (hand runs side by side, tt, schematic).
+With the plain diodes, the operating point of regulation_strong failed at slow_cold and slow_hot ("trouble
+with dwell-instance d.xdut.xpower.dbf", ``signoff sim`` of commit 42cbfce, schematic), as the kit's antenna
+diode had failed in the load_step deck before. Fix: the diodes are left out and the capacitors stay, since
+with the deep n-wells on VO2 the junctions are reverse-biased in every state and their diodes only carry
+leakage. All four corners then passed the operating point (``signoff sim`` runs of regulation_strong,
+schematic).
 
 Whole-circuit run over ten minutes
 ----------------------------------
