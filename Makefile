@@ -97,3 +97,24 @@ CROSSED_CORNERS := slow_cold_high,slow_hot_high,fast_hot_low,fast_cold_high,slow
 
 crossed: netlists selector
 	signoff sim -j $(CROSSED_JOBS) benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed
+
+# selector logic: reference-model bench on the RTL, reset test on the netlist, stock flow
+STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
+
+.PHONY: logic_bench logic_reset logic_flow
+
+logic_bench: rtl/selector.sv tests/logic/selector_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/selector_tb.vvp tests/logic/selector_tb.sv rtl/selector.sv
+	vvp -n build/logic/selector_tb.vvp
+
+# the cell models' specify blocks draw "sorry" lines from iverilog, so its log is kept apart
+logic_reset: build/selector/selector.json tests/logic/reset_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_tb.vvp tests/logic/reset_tb.sv build/selector/selector.v \
+	  $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v 2> build/logic/reset_tb.log \
+	  || { cat build/logic/reset_tb.log; exit 1; }
+	vvp -n build/logic/reset_tb.vvp
+
+logic_flow: build/selector/selector.json
+	flow/run.sh
