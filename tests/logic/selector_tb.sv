@@ -70,8 +70,8 @@ module selector_tb;
         if (actual !== expected) begin
             failures++;
             if (failures <= 20)
-                $display("%t %s: %s = %b, expected %b (rst_n %b full1 %b full2 %b freewheel %b rising %0d)",
-                         $realtime, "mismatch", name, actual, expected, rst_n, full1, full2,
+                $display("%t mismatch: %s = %b, expected %b (rst_n %b full1 %b full2 %b freewheel %b rising %0d)",
+                         $realtime, name, actual, expected, rst_n, full1, full2,
                          model_freewheel, model_rising);
         end
     endtask
@@ -167,7 +167,7 @@ module selector_tb;
         $display("leave at rising / falling edge = %0d / %0d", leave_rise, leave_fall);
         $display("enter at rising / falling edge = %0d / %0d", enter_rise, enter_fall);
         $display("held while settling at rising / falling edge = %0d / %0d", held_rise, held_fall);
-        $display("stops between edges = %0d", stops);
+        $display("checks during a stop = %0d", stops);
         foreach (reset_in[state]) $display("resets while %s = %0d", reset_name[state], reset_in[state]);
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
