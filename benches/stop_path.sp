@@ -39,17 +39,30 @@ vhold_vo1 hold_vo1 0 pwl(0 1 60n 1 60.01n 0)
 spreset_vo1 pre1 vo1 hold_vo1 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=1m roff=1e13
 
-.option abstol=1e-10 vntol=1e-5 chgtol=1e-15
+* selector flip-flops with their outputs in the reset state, forced only during the operating point and
+* at the logic supply; the clock is low, so the master of ready_q1 already holds its tied-high input
+.ic v(xdut.xselector.xfw_q_rise_reg.net5)=0 v(xdut.xselector.xfw_q_rise_reg.net4)=0 v(xdut.xselector.xfw_q_rise_reg.net2)={vdd_logic} v(xdut.xselector.xfw_q_rise_reg.net6)={vdd_logic}
+.ic v(xdut.xselector.xfw_q_fall_reg.net5)=0 v(xdut.xselector.xfw_q_fall_reg.net4)=0 v(xdut.xselector.xfw_q_fall_reg.net2)={vdd_logic} v(xdut.xselector.xfw_q_fall_reg.net6)={vdd_logic}
+.ic v(xdut.xselector.xready_q1_reg.net5)=0 v(xdut.xselector.xready_q1_reg.net4)={vdd_logic} v(xdut.xselector.xready_q1_reg.net2)={vdd_logic} v(xdut.xselector.xready_q1_reg.net6)=0
+.ic v(xdut.xselector.xready_q2_reg.net5)=0 v(xdut.xselector.xready_q2_reg.net4)=0 v(xdut.xselector.xready_q2_reg.net2)={vdd_logic} v(xdut.xselector.xready_q2_reg.net6)={vdd_logic}
+.ic v(xdut.xselector.xready_q3_reg.net5)=0 v(xdut.xselector.xready_q3_reg.net4)=0 v(xdut.xselector.xready_q3_reg.net2)={vdd_logic} v(xdut.xselector.xready_q3_reg.net6)={vdd_logic}
+.nodeset v(xdut.xpower.bf)=1.100 v(xdut.xpower.bs)=1.100
+.nodeset v(xdut.full1)=0 v(xdut.full2)={vdd}
+
+* bias_por and ladder_bias near their running state; gmin and source stepping otherwise pass through the
+* start-up of the beta multiplier and the ladder loop, and lose the operating point at slow_cold
+.nodeset v(xdut.vbn)=0.77 v(xdut.vbp)=1.6 v(xdut.xbias.kick)=0 v(xdut.xbias.biasb)=0
+.nodeset v(xdut.xbias.ready)={vdd} v(xdut.xbias.readyb)=0 v(xdut.rstn_h)={vdd}
+.nodeset v(xdut.vlp)=1.45 v(xdut.vln)=0.88 v(xdut.xladder.vr)=1.2 v(xdut.xladder.fb)=1.2
+
+* a 10 pS shunt on every node lets the gmin stepping of the operating point finish; without it the last
+* step fails and ngspice falls back on a pseudo-transient from zero, which does not hold the .ic values
+.option abstol=1e-10 vntol=1e-5 chgtol=1e-15 gshunt=1e-11
 .save v(ac) v(ct) v(vo1) v(vo2) v(xdut.full1) v(xdut.full2) v(xdut.fw) v(xdut.fw_h) v(xdut.en_n) v(xdut.gn) v(xdut.gf)
 .save v(vdda) v(clk) v(xdut.gscm) v(xdut.rstn_h) v(xdut.fon) i(vcoil) i(vmeter_o1) i(vmeter_ct)
 
 .control
 set num_threads=1
-
-* operating point as a power-up: every source ramps over 1 us and the circuit runs 4 us, so bias_por holds
-* the selector in reset and releases it as in the macro. Newton, gmin and source stepping are skipped,
-* because they lose this circuit at every corner.
-optran 0 0 0 10n 4u 1u
 tran 10p 90n 0 20p
 
 * S0X current: into the macro at VO1, plus what SCM brings in from CT
