@@ -54,7 +54,7 @@ xsn 0 vo1 vo1 vo2 0 vdrv drvb 0 vdrv gn gpx gfx vdrv power_stage
 xsp vo2 vo1 vo1 vo2 0 vdrv vdrv drv vdrv gnx gp gfy vdrv power_stage
 
 .option method=gear reltol=1e-4
-* tolerances of the whole-circuit decks; with the defaults the transient stopped on vlp at fast_cold_high
+* tolerances of the whole-circuit decks, without which the transient stopped on vlp at fast_cold_high
 .option abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .save v(acn) v(acp) v(vo2) v(gn) v(gp) v(mid) v(onn) v(onp) v(fast) v(xn.cmp) v(xp.cmp) v(xn.x) v(xp.x)
 .save i(vddan) i(vddap)

@@ -39,8 +39,8 @@ vhold_vo1 hold_vo1 0 pwl(0 1 60n 1 60.01n 0)
 spreset_vo1 pre1 vo1 hold_vo1 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=1m roff=1e13
 
-* selector flip-flops with their outputs in the reset state, forced only during the operating point and
-* at the logic supply; the clock is low, so the master of ready_q1 already holds its tied-high input
+* selector flip-flops with their outputs in the reset state, at the logic supply and forced only during the
+* operating point. The clock is low, so the master of ready_q1 already holds its tied-high input.
 .ic v(xdut.xselector.xfw_q_rise_reg.net5)=0 v(xdut.xselector.xfw_q_rise_reg.net4)=0 v(xdut.xselector.xfw_q_rise_reg.net2)={vdd_logic} v(xdut.xselector.xfw_q_rise_reg.net6)={vdd_logic}
 .ic v(xdut.xselector.xfw_q_fall_reg.net5)=0 v(xdut.xselector.xfw_q_fall_reg.net4)=0 v(xdut.xselector.xfw_q_fall_reg.net2)={vdd_logic} v(xdut.xselector.xfw_q_fall_reg.net6)={vdd_logic}
 .ic v(xdut.xselector.xready_q1_reg.net5)=0 v(xdut.xselector.xready_q1_reg.net4)={vdd_logic} v(xdut.xselector.xready_q1_reg.net2)={vdd_logic} v(xdut.xselector.xready_q1_reg.net6)=0
@@ -49,14 +49,15 @@ spreset_vo1 pre1 vo1 hold_vo1 0 preset_switch
 .nodeset v(xdut.xpower.bf)=1.100 v(xdut.xpower.bs)=1.100
 .nodeset v(xdut.full1)=0 v(xdut.full2)={vdd}
 
-* bias_por and ladder_bias near their running state; gmin and source stepping otherwise pass through the
-* start-up of the beta multiplier and the ladder loop, and lose the operating point at slow_cold
+* bias_por and ladder_bias near their running state, since gmin and source stepping otherwise lose the
+* operating point at slow_cold in the start-up of the beta multiplier and the ladder loop
 .nodeset v(xdut.vbn)=0.77 v(xdut.vbp)=1.6 v(xdut.xbias.kick)=0 v(xdut.xbias.biasb)=0
 .nodeset v(xdut.xbias.ready)={vdd} v(xdut.xbias.readyb)=0 v(xdut.rstn_h)={vdd}
 .nodeset v(xdut.vlp)=1.45 v(xdut.vln)=0.88 v(xdut.xladder.vr)=1.2 v(xdut.xladder.fb)=1.2
 
-* a 10 pS shunt on every node lets the gmin stepping of the operating point finish; without it the last
-* step fails and ngspice falls back on a pseudo-transient from zero, which does not hold the .ic values
+* a 10 pS shunt on every node, a hundredth of the sign-off's rshunt, lets gmin stepping take its last step.
+* At tt gmin stepping still fails, and the transient operating point of ngspice, which only starts from the
+* .ic values, reaches the same state.
 .option abstol=1e-10 vntol=1e-5 chgtol=1e-15 gshunt=1e-11
 .save v(ac) v(ct) v(vo1) v(vo2) v(xdut.full1) v(xdut.full2) v(xdut.fw) v(xdut.fw_h) v(xdut.en_n) v(xdut.gn) v(xdut.gf)
 .save v(vdda) v(clk) v(xdut.gscm) v(xdut.rstn_h) v(xdut.fon) i(vcoil) i(vmeter_o1) i(vmeter_ct)
