@@ -53,7 +53,9 @@ Results
 The figures below come from ``make crossed CROSSED_JOBS=1`` with the stop path left out, that is
 ``signoff sim -j 1 benches/crossed.toml bias_por_levels bias_startup ad_delay ladder_loop out_comp_threshold
 guard_delay shift_delay --corner slow_cold_high,slow_hot_high,fast_hot_low,fast_cold_high,slow_bcs_cold,fast_wcs_hot``
-at commit 9d0e4e5, on schematics. Each limit is the one of the row that holds the figure at the sign-off
+at commit 9d0e4e5, on schematics. The ad_delay rows come from later runs of that bench alone, one corner a
+run (``signoff sim benches/crossed.toml ad_delay --corner CORNER``), at commit 36666f0, whose deck carries the
+solver tolerances described below. Each limit is the one of the row that holds the figure at the sign-off
 corners. The delay rows of the active diodes and the guard are set at slow_cold only, and are compared here
 with the same numbers.
 
@@ -194,29 +196,29 @@ with the same numbers.
      - ``n_delay_ns``
      - at most 8
      - 6.12
-     - 5.57
+     - 5.59
      - 4.87
-     - run stopped
-     - 6.08
-     - 5.23
-     - no figure at fast_cold_high
+     - 4.16
+     - 6.09
+     - 5.24
+     - met
    * - ad_delay
      - ``p_delay_ns``
      - at most 8
      - 4.83
      - 5.17
-     - 4.02
-     - run stopped
-     - 6.2
+     - 4.03
+     - 3.58
+     - 6.21
      - 4.64
-     - no figure at fast_cold_high
+     - met
    * - ad_delay
      - ``ad_n_ua``
      - reported
      - 8.39
      - 13.7
      - 24.3
-     - run stopped
+     - 14.4
      - 14.4
      - 13.6
      - reported
@@ -226,7 +228,7 @@ with the same numbers.
      - 10.8
      - 16.8
      - 28.8
-     - run stopped
+     - 19.2
      - 18.2
      - 16.7
      - reported
@@ -311,14 +313,20 @@ with the same numbers.
      - 0.73
      - met
 
-Every row holds at every crossing where its bench finished. The bias_por levels move by less than 6 mV over
-the six corners, since they are resistor ratios of VREF, and the bias unit current stays within 0.80 to
-1.40 uA. The narrowest margins are FULL at slow_hot_high (2.88 ns against 3 ns) and the guard at slow_bcs_cold
-(2.83 ns against 3 ns). The supply currents are highest at fast_hot_low, where ad_n and ad_p draw 24.3 and
-28.8 uA, against 13.2 and 16.6 uA at tt and their 20 uA budgets (the budgets are set at tt).
+Every row holds at every crossing. The bias_por levels move by less than 6 mV over the six corners, since they are
+resistor ratios of VREF, and the bias unit current stays within 0.80 to 1.40 uA. The narrowest margins are FULL at
+slow_hot_high (2.88 ns against 3 ns) and the guard at slow_bcs_cold (2.83 ns against 3 ns). The supply currents are
+highest at fast_hot_low, where ad_n and ad_p draw 24.3 and 28.8 uA, against 13.2 and 16.6 uA at tt and their 20 uA
+budgets (the budgets are set at tt).
 
-At fast_cold_high the delay transient of ad_delay stopped with "timestep too small" at 35.5 ns on node vlp, the
-ladder-current input of both chains, so that corner gives no delay figure.
+At commit 9d0e4e5 the delay transient of ad_delay stopped at fast_cold_high with "timestep too small" at 35.5 ns on
+node vlp, the ladder-current input of both chains. The cause was in the deck, not in the circuit. The bench holds
+vlp with a current-controlled source and a diode-connected PMOS in place of ladder_bias, and vlp stood at 1.601 V
+until the stop, which came after a 2.8 ns step into the input edge that turns both input stages on. The
+ladder_bias loop itself has 78.9 degrees of phase margin at that corner. With the tolerances of the whole-circuit decks (abstol
+1e-10, vntol 1e-5, chgtol 1e-15) the bench finishes at all six crossings and at the four sign-off corners. delay_n
+and delay_p then read 6.29 and 4.90 ns at slow_cold, against 6.28 and 4.89 ns in the trial sign-off of commit
+31b9f20 (``doc/failures.rst``).
 
 Not run
 -------

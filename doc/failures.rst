@@ -417,3 +417,47 @@ VO2, and its worst device sees 2.92 V in the same run, so the floating start nod
 over-voltage path through the interlock belongs to the driver rework for the new law. The run of
 ``make startup`` (k = 0.05, 40 us) was stopped after 2.1 us of simulated time in 9 minutes, because it could not
 finish within the session, so it has no figure.
+
+Stop path deck without an operating point at slow_hot
+-----------------------------------------------------
+The stop_path deck stopped in its operating point at slow_hot ("Transient op failed, timestep too small", trouble
+with node ac; ``signoff sim signoff/hawdor.toml stop_path --corner slow_hot``, commit 669525b, schematic). At no
+corner did Newton iteration, gmin stepping or source stepping find the operating point, and ngspice fell back on
+its transient operating point, a transient from zero that takes the .ic values only as its start. The fallback gave
+the figures at tt, slow_cold and fast_hot (at tt the master of ready_q1 ended opposite to its .ic), and stopped at
+slow_hot.
+
+Three causes were found in the deck. The .ic held the flip-flop nodes at 1.2 V against a logic supply of 1.14 V at
+ss and 1.26 V at ff, and held the master of ready_q1 against its tied-high input, which the low clock passes
+through. Dynamic gmin stepping stalled about 2.4 pS short of its end at slow_hot. At slow_cold it stalled near
+2.4 nS, and source stepping near a third of the supplies, on the way through the start-up of the beta multiplier in
+bias_por and of the ladder loop. A power-up inside the operating point (the transient operating point alone, with
+the sources ramped over 1 us) was also tried. It found the operating point at slow_cold, slow_hot and fast_hot but
+stopped at tt, and was dropped.
+
+Fix: the .ic values follow the logic supply and the master of ready_q1 holds its input, a 10 pS shunt on every node
+(gshunt, a hundredth of the sign-off's rshunt) lets gmin stepping take its last step, and nodesets put bias_por and
+ladder_bias near their running state. The operating point then comes from gmin stepping at slow_cold, slow_hot and
+fast_hot. At tt gmin stepping still fails, and the transient operating point, whose start now agrees with the
+circuit, reaches the same state. At every corner the run starts with the selector in its reset state, S0X and SCM
+on, MN off and 200 mA in the coil. The stop reads 6.44 ns at tt, 7.08 ns at slow_cold, 8.29 ns at slow_hot and
+6.12 ns at fast_hot (``signoff sim signoff/hawdor.toml stop_path --corner CORNER``, one corner a run, commit
+3014812, schematic), the same as before where the old deck ran and within 0.01 ns of the power-up start. The row
+stays missed (see the stop path above).
+
+Delay deck of the active diodes stops at fast_cold_high
+-------------------------------------------------------
+The ad_delay deck stopped at the crossed corner fast_cold_high with "timestep too small" at 35.5 ns on node vlp, so
+that corner had no delay figure (``make crossed``, commit 9d0e4e5, schematic). The stop came in the transient that
+finds the off thresholds, after a 2.8 ns step into the input edge that turns both input stages on. vlp stood at
+1.601 V until then, and the deck holds it with a current-controlled source and a diode-connected PMOS, so
+ladder_bias plays no part. At commit 669525b, whose ad_p has its rhigh resistors in segments for the drawn core,
+the same deck runs through at that corner. There a 1 ns step ceiling moved the stop to 593 ns, on vlp again, and
+the 50 fF of wire that the macro puts on vlp and vln moved it to slow_cold_high (631 ns).
+
+Fix: the deck carries the tolerances of the whole-circuit decks (abstol 1e-10, vntol 1e-5, chgtol 1e-15), with
+which the stopped transient of commit 9d0e4e5 also runs through. The deck then finishes at the four sign-off
+corners and the six crossed corners. delay_n and delay_p read 4.16 and 3.58 ns at fast_cold_high and 6.29 and
+4.90 ns at slow_cold (``signoff sim signoff/hawdor.toml ad_delay`` and ``signoff sim benches/crossed.toml
+ad_delay``, one corner a run, commit 36666f0, schematic). The delay bench of the drawn core, which stops in the
+same slow ramp on the schematic, was not run with these tolerances.

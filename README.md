@@ -36,7 +36,8 @@ therefore runs regulation_strong in full and stops regulation_weak and pce at 30
 no figure in CI and stand in `signoff/pending`. The whole-circuit figures below come from full runs: the
 trial sign-off of commit 31b9f20 with 75-minute limits (marked T, the circuit of this tree), and the sign-off
 of commit 173209e (marked P), whose circuit differs from this tree in bias_por, the trims and the ladder
-segments.
+segments. Figures marked S come from runs of one bench at one corner with `signoff sim`, after the decks were
+mended (`doc/failures.rst`), ad_delay at commit 36666f0 and stop_path at commit 3014812.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -48,7 +49,7 @@ segments.
 | pce_regulation (error %) | 5 | 10.7 P | 15.1 P | 9.1 P | run stops P |
 | controller_current (uA) | 180 | 121.3 P | | | |
 | delay_p, drawn core alone (ns) | 8 at slow_cold | | 6.00 extracted | | |
-| delay_n / delay_p, whole-circuit bench (ns) | 8 at slow_cold | | 6.28 / 4.89 T | | |
+| delay_n / delay_p, whole-circuit bench (ns) | 8 at slow_cold | | 6.29 / 4.90 S | | |
 | trim_error / trim_range (mV, 20 samples) | 6 / 30 | 2.24 to 5.55 / 31.35 to 34.68 T | | | |
 | full_level_vo1 / full_level_vo2 trimmed (mV, 20 samples) | 3 / 6 | -1.65 to 0.65 / -2.5 to 1.3 T | | | |
 | full_delay (ns) | 3 | 2.47 T | 2.48 T | 2.91 T | 2.46 T |
@@ -59,7 +60,7 @@ segments.
 | ladder_loop_stability (deg) | 45 | 79.4 T | 98.1 T | 75.7 T | 65.4 T |
 | guard_delay (ns) | 3 at slow_cold | | 2.78 T | | |
 | shift_up_delay / shift_down_delay (ns) | 3 | 1.12 / 0.85 T | 1.45 / 1.09 T | 1.51 / 1.11 T | 0.93 / 0.73 T |
-| stop_path (ns, project row) | 3.5 | 6.44 T | 7.08 T | operating point fails T | 6.12 T |
+| stop_path (ns, project row) | 3.5 | 6.44 S | 7.08 S | 8.29 S | 6.12 S |
 | settle, model_agreement, logic rows | | not built | | | |
 
 The typical regulation rows are missed after their recorded attempts (`doc/failures.rst`). stress_strong is
