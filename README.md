@@ -39,7 +39,8 @@ trial sign-off of commit 31b9f20 with 75-minute limits (marked T), and the sign-
 scm_pump, fw_driver and bias_por have changed for the over-voltage freewheel before release, the start devices
 and the isolated wells (`doc/failures.rst`), and the rows they bear on were run again as block benches at
 commit 3d32683 (marked B). The logic rows (marked L) come from `signoff sim` runs of the selector's own
-benches, described in `doc/logic.rst`.
+benches, described in `doc/logic.rst`. Figures marked S come from runs of one bench
+at one corner with `signoff sim`, after the decks were mended (`doc/failures.rst`).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -51,7 +52,7 @@ benches, described in `doc/logic.rst`.
 | pce_regulation (error %) | 5 | 10.7 P | 15.1 P | 9.1 P | run stops P |
 | controller_current (uA) | 180 | 121.3 P | | | |
 | delay_p, drawn core alone (ns) | 8 at slow_cold | | 6.00 extracted | | |
-| delay_n / delay_p, whole-circuit bench (ns) | 8 at slow_cold | | 6.28 / 4.89 T | | |
+| delay_n / delay_p, whole-circuit bench (ns) | 8 at slow_cold | | 6.29 / 4.90 S | | |
 | trim_error / trim_range (mV, 20 samples) | 6 / 30 | 2.24 to 5.55 / 31.35 to 34.68 T | | | |
 | full_level_vo1 / full_level_vo2 trimmed (mV, 20 samples) | 3 / 6 | -1.65 to 0.65 / -2.5 to 1.3 T | | | |
 | full_delay (ns) | 3 | 2.47 T | 2.48 T | 2.91 T | 2.46 T |
@@ -63,7 +64,7 @@ benches, described in `doc/logic.rst`.
 | ladder_loop_stability (deg) | 45 | 79.4 T | 98.1 T | 75.7 T | 65.4 T |
 | guard_delay (ns) | 3 at slow_cold | | 2.78 T | | |
 | shift_up_delay / shift_down_delay (ns) | 3 | 1.12 / 0.85 T | 1.45 / 1.09 T | 1.51 / 1.11 T | 0.93 / 0.73 T |
-| stop_path (ns, project row) | 3.5 | 6.45 B | 7.08 T | operating point fails T | 6.12 T |
+| stop_path (ns, project row) | 3.5 | 6.44 S | 7.08 S | 8.29 S | 6.12 S |
 | settle, model_agreement | | not built | | | |
 | logic_failures / logic_checks | 0 / 1000 | 0 / 322264 L | | | |
 | logic_reset (unknowns) | 0 | 0 L | | | |
