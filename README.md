@@ -64,7 +64,7 @@ at one corner with `signoff sim`, after the decks were mended (`doc/failures.rst
 | ladder_loop_stability (deg) | 45 | 79.4 T | 98.1 T | 75.7 T | 65.4 T |
 | guard_delay (ns) | 3 at slow_cold | | 2.78 T | | |
 | shift_up_delay / shift_down_delay (ns) | 3 | 1.12 / 0.85 T | 1.45 / 1.09 T | 1.51 / 1.11 T | 0.93 / 0.73 T |
-| stop_path (ns, project row) | 3.5 | 6.44 S | 7.08 S | 8.29 S | 6.12 S |
+| stop_path (ns, project row) | 3.5 | 6.45 S | operating point fails S (7.08 before the repairs) | 8.32 S | 6.12 S |
 | settle, model_agreement | | not built | | | |
 | logic_failures / logic_checks | 0 / 1000 | 0 / 322264 L | | | |
 | logic_reset (unknowns) | 0 | 0 L | | | |
