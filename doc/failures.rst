@@ -577,6 +577,11 @@ on, MN off and 200 mA in the coil. The stop reads 6.44 ns at tt, 7.08 ns at slow
 3014812, schematic), the same as before where the old deck ran and within 0.01 ns of the power-up start. The row
 stays missed (see the stop path above).
 
+With the over-voltage freewheel, the switched start devices and the well stand-in in the macro, the same deck
+finds no operating point at slow_cold again ("timestep too small" on node ac), and reads 6.45 ns at tt, 8.32 ns
+at slow_hot and 6.12 ns at fast_hot (``signoff sim -j 2 signoff/hawdor.toml stop_path ad_delay``, commit
+9a7fcf9, schematic). Not fixed: its nodesets were found for the previous bias_por.
+
 Delay deck of the active diodes stops at fast_cold_high
 -------------------------------------------------------
 The ad_delay deck stopped at the crossed corner fast_cold_high with "timestep too small" at 35.5 ns on node vlp, so
