@@ -281,7 +281,10 @@ of the device, so the project keeps the kit's models. Not fixed: the decks keep 
 regulation_strong has finished at every corner (reltol 1e-4, abstol 1e-10, chgtol 1e-15, 0.5 ns ceiling), and
 a 100-cycle run keeps taking about an hour.
 Because regulation_weak and pce cannot finish inside CI's time with those settings, the sign-off now stops
-them at 15 minutes instead of 30, which shortens CI without changing any outcome.
+them at 15 minutes instead of 30, which shortens CI without changing any outcome. regulation_strong may run
+100 minutes instead of 85, because with the repairs of the start-up path a run costs about 8 % more (0.3 us of
+load_step, hand runs side by side) and the runs of the clean-clone CI of commit f2a1197 passed an hour with
+other runs sharing the machine.
 
 Regulation at tt misses 5 % (transistor attempts on regulation_weak_typical and regulation_strong_typical)
 ------------------------------------------------------------------------------------------------------------
