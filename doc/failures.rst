@@ -553,6 +553,15 @@ commit 3d32683, schematic), which would have closed S0X. Fix: MCO holds the seco
 reset returns, through 1 Mohm and 0.2 pF on its gate. The request then stays below 21 uV after the first release
 at the four corners (bias_por_levels, commit 3d32683, schematic).
 
+Whole-circuit decks without an operating point after the repairs
+----------------------------------------------------------------
+With the over-voltage freewheel, the switched start devices and the well stand-in in the macro, the
+regulation_weak deck at tt and the pce deck at tt and slow_cold stopped in their operating point ("timestep too
+small" at the initial time point, trouble with node tx1), while regulation_strong started at every corner and
+finished at three (clean-clone CI of commit f2a1197, schematic). The other weak and pce runs reached the
+sign-off's 15-minute limit. Not fixed: the cause was not looked for in this run, and with the NaN of the
+kit's PSP103 gate current described above, tx1 names only the first node of the convergence test.
+
 Stop path deck without an operating point at slow_hot
 -----------------------------------------------------
 The stop_path deck stopped in its operating point at slow_hot ("Transient op failed, timestep too small", trouble

@@ -40,15 +40,16 @@ scm_pump, fw_driver and bias_por have changed for the over-voltage freewheel bef
 and the isolated wells (`doc/failures.rst`), and the rows they bear on were run again as block benches at
 commit 3d32683 (marked B). The logic rows (marked L) come from `signoff sim` runs of the selector's own
 benches, described in `doc/logic.rst`. Figures marked S come from runs of one bench
-at one corner with `signoff sim`, after the decks were mended (`doc/failures.rst`).
+at one corner with `signoff sim`, after the decks were mended (`doc/failures.rst`). Figures marked C come from
+the clean-clone CI run of commit f2a1197, the circuit of this tree, on a machine shared with other runs.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| regulation_weak (error %) | 5 | 6.80 P | run stops P | 8.94 P | 6.99 P |
-| regulation_strong (error %) | 5 | 6.86 T | 7.26 T | 7.77 T | 6.65 T |
+| regulation_weak (error %) | 5 | 6.80 P, no operating point C | run stops P | 8.94 P | 6.99 P |
+| regulation_strong (error %) | 5 | 6.78 C | 7.31 C | 7.58 C | run stopped at 85 minutes C (6.65 T) |
 | stress_weak (V) | 3.3 | 3.14 P | run stops P | 3.09 P | 3.09 P |
-| stress_strong (V) | 3.3 | 3.15 T | 3.20 T | 3.18 T | 3.09 T |
-| pce (%) | 70 | 37.2 P | 23.3 P | 20.2 P | run stops P |
+| stress_strong (V) | 3.3 | 3.16 C | 3.21 C | 3.21 C | run stopped at 85 minutes C (3.09 T) |
+| pce (%) | 70 | 37.2 P, no operating point C | 23.3 P, no operating point C | 20.2 P | run stops P |
 | pce_regulation (error %) | 5 | 10.7 P | 15.1 P | 9.1 P | run stops P |
 | controller_current (uA) | 180 | 121.3 P | | | |
 | delay_p, drawn core alone (ns) | 8 at slow_cold | | 6.00 extracted | | |
@@ -71,8 +72,9 @@ at one corner with `signoff sim`, after the decks were mended (`doc/failures.rst
 | logic_violations / logic_setup / logic_hold (ns), worst of the flow's slow and fast corners | 0 / 0 / 0 | 0 / 42.862 / 0.348 L | | | |
 
 The typical regulation rows are missed after their recorded attempts (`doc/failures.rst`). stress_strong is
-met at every corner; stress_weak_typical and the controller current were met in the last full runs (P) and
-have no figure in CI. The 70 % PCE row is out of reach in
+met at every corner where the run finished; stress_weak_typical and the controller current were met in the
+last full runs (P) and have no figure in CI. Since the repairs of the start-up path, the regulation_weak deck
+at tt and the pce deck at tt and slow_cold find no operating point (`signoff/pending`). The 70 % PCE row is out of reach in
 this topology at the specified point: the loss floor at one park a cycle, from the kit's devices, is about
 55 % (`doc/loss_floor.rst`). A parked-tank law was studied and built once on transistors and was not adopted
 (`doc/control.rst`, Parking). The drawn core passes DRC and LVS in `signoff/ad_p.toml` (`doc/layout.rst`).
