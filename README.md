@@ -82,8 +82,9 @@ this topology at the specified point: the loss floor at one park a cycle, from t
 The ladder_loop bench breaks the loop at the probe resistor in front of the amplifier's input, not at its
 output as the row's wording says: breaking at the output node, which drives a Miller-loaded gate, gave a phase
 curve that was not understood. `benches/ad_swing.sp` (threshold error while AC swings like the tank) is run by
-hand and has no row. The block benches scm_pump, ovp_interlock, start_switch and well_standin of
-`signoff/hawdor.toml` print their figures without rows, apart from the reported ovp_cold_start.
+hand and has no row. The block benches scm_pump, start_switch and well_standin have no row, so the sign-off
+lists them and does not run them; their figures come from `signoff sim` runs by hand. ovp_interlock runs for
+its reported row ovp_cold_start.
 
 Outside CI, `make startup_strong` (k = 0.08, 10 kohm, judged from t = 0) still fails (commit 42cbfce). The
 over-voltage freewheel now holds VO2 at 2.74 V before release, against 2.87 V before, but AC peaks at 3.56 V and a
