@@ -76,8 +76,25 @@ build/%/run.sp: benches/%.sp netlists selector
 	  tail -n +2 $< | sed -e 's|\$$ROOT|$(abspath .)|' -e 's|^\.control|.control\nset num_threads=1|'; \
 	} > $@
 
+# start from empty outputs at k = 0.05 and 1 kohm: the sign-off's four corners from an operating point, and tt
+# from every node at 0 V; each run's verdict comes from tools/startup_post.py, and a run without one fails
+STARTUP_RUNS := corners/spec/startup/tt corners/spec/startup/slow_cold corners/spec/startup/slow_hot \
+  corners/spec/startup/fast_hot zero/spec/startup_zero/tt
+
+startup: netlists selector
+	@mkdir -p build/startup
+	signoff sim -j 4 benches/startup.toml startup --corner tt,slow_cold,slow_hot,fast_hot \
+	  --out build/startup/corners > build/startup/corners.log 2>&1 & \
+	  signoff sim -j 1 benches/startup.toml startup_zero --corner tt --out build/startup/zero \
+	  > build/startup/zero.log 2>&1; wait
+	@status=0; for run in $(STARTUP_RUNS); do \
+	  echo "== $$run"; cat build/startup/$$run/post.log 2>/dev/null; \
+	  grep -qs '^verdict = pass$$' build/startup/$$run/post.log || status=1; \
+	  test -s build/startup/$$run/post.log || echo "verdict = error (no judged run)"; \
+	done; exit $$status
+
 # judged from t = 0 to the end; a run cut short by the solver is reported, never passed
-startup startup_strong: %: build/%/run.sp
+startup_strong: %: build/%/run.sp
 	cd build/$* && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1; \
 	  grep -o -m 1 -i 'timestep too small; time = [0-9.e+-]*' run.log; \
 	  grep -E '^(settle_us|release|vo2_peak|vo1_end|vo2_end)' run.log; \

@@ -262,3 +262,97 @@ def test_main_exit_status_on_early_stop(tmp_path, capsys):
     write_raw(raw, start(t_end=6e-6, points=601))
     assert startup_post.main(["--deck", str(deck(tmp_path)), "--raw", str(raw)]) == 1
     assert "verdict = incomplete" in capsys.readouterr().out
+
+
+def empty_start(t_end=T_STOP, release=2e-6, vo1_in=4e-6, vo2_in=5e-6, points=1001):
+    """Outputs ramp from 0 V and pass the lower window edges at vo1_in and vo2_in."""
+    vectors = start(t_end=t_end, release=release, points=points)
+    time = vectors["time"]
+    vectors["vo1"] = np.minimum(1.2, 1.14 * time / vo1_in)
+    vectors["vo2"] = np.minimum(2.5, 2.375 * time / vo2_in)
+    return vectors
+
+
+@pytest.mark.parametrize("vo1_in, vo2_in", [(4e-6, 5e-6), (5e-6, 4e-6)])
+def test_empty_reach_is_the_later_output(tmp_path, vo1_in, vo2_in):
+    vectors = empty_start(vo1_in=vo1_in, vo2_in=vo2_in)
+    figures, outcome, reasons = startup_post.judge(vectors, devices(tmp_path), T_STOP, empty=True)
+    assert figures["release_us"] == pytest.approx(2.0)
+    assert figures["reach_us"] == pytest.approx(5.0, abs=0.011)
+    assert outcome == "pass" and reasons == []
+
+
+def test_empty_outputs_inside_before_release_count_from_release(tmp_path):
+    vectors = empty_start(release=6e-6)
+    figures, outcome, _ = startup_post.judge(vectors, devices(tmp_path), T_STOP, empty=True)
+    assert figures["reach_us"] == pytest.approx(6.0, abs=0.011)
+    assert outcome == "pass"
+
+
+def test_empty_window_edges(tmp_path):
+    vectors = empty_start()
+    vectors["vo1"] = np.minimum(vectors["vo1"], 1.139)
+    assert startup_post.judge(vectors, devices(tmp_path), T_STOP, empty=True)[1] == "fail"
+    vectors["vo1"] = np.minimum(empty_start()["vo1"], 1.14)
+    vectors["vo2"] = np.minimum(vectors["vo2"], 2.375)
+    assert startup_post.judge(vectors, devices(tmp_path), T_STOP, empty=True)[1] == "pass"
+
+
+@pytest.mark.parametrize("output, level", [("vo1", 1.27), ("vo2", 2.64)])
+def test_empty_output_above_its_window_is_not_reached(tmp_path, output, level):
+    vectors = empty_start()
+    vectors[output] = np.full(len(vectors["time"]), level)
+    figures, outcome, reasons = startup_post.judge(vectors, devices(tmp_path), T_STOP, empty=True)
+    assert figures["reach_us"] is None
+    assert outcome == "fail"
+    assert any("not inside their windows" in reason for reason in reasons)
+
+
+def test_empty_outputs_apart_in_time_are_not_reached(tmp_path):
+    vectors = empty_start()
+    time = vectors["time"]
+    vectors["vo1"] = np.where(time < 6e-6, 1.2, 1.0)
+    vectors["vo2"] = np.where(time < 6e-6, 2.2, 2.5)
+    figures, outcome, _ = startup_post.judge(vectors, devices(tmp_path), T_STOP, empty=True)
+    assert figures["reach_us"] is None
+    assert outcome == "fail"
+
+
+def test_empty_without_release_fails(tmp_path):
+    vectors = empty_start(release=20e-6)
+    figures, outcome, _ = startup_post.judge(vectors, devices(tmp_path), T_STOP, empty=True)
+    assert figures["release_us"] is None
+    assert outcome == "fail"
+
+
+def test_empty_early_stop_before_reach_is_incomplete(tmp_path):
+    vectors = empty_start(t_end=4.5e-6, points=451)
+    figures, outcome, _ = startup_post.judge(vectors, devices(tmp_path), T_STOP, empty=True)
+    assert figures["reach_us"] is None
+    assert outcome == "incomplete"
+
+
+def test_empty_stress_still_fails(tmp_path):
+    vectors = empty_start()
+    vectors["vdd"][at(vectors, 1e-6)] = 4.0
+    assert startup_post.judge(vectors, devices(tmp_path), T_STOP, empty=True)[1] == "fail"
+
+
+def test_empty_ignores_peaks_after_reach(tmp_path):
+    vectors = empty_start()
+    vectors["vo1"][at(vectors, 8e-6)] = 1.3
+    figures, outcome, _ = startup_post.judge(vectors, devices(tmp_path), T_STOP, empty=True)
+    assert figures["vo1_max"] == pytest.approx(1.3)
+    assert outcome == "pass"
+
+
+def test_main_empty_prints_reach(tmp_path, capsys):
+    raw = tmp_path / "run.raw"
+    write_raw(raw, empty_start())
+    assert startup_post.main(["--empty", "--deck", str(deck(tmp_path)), "--raw", str(raw)]) == 0
+    out = capsys.readouterr().out
+    assert "reach_us = 5.0" in out
+    assert out.strip().endswith("verdict = pass")
+    write_raw(raw, empty_start(release=20e-6))
+    assert startup_post.main(["--empty", "--deck", str(deck(tmp_path)), "--raw", str(raw)]) == 1
+    assert "reach_us" not in capsys.readouterr().out

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Judges a cold start: reset release, hv device stress from t = 0, and output peaks after release."""
+"""Judges a cold start: reset release, hv device stress from t = 0, and the outputs after release.
+
+The strong start (k = 0.08, 10 kohm) is judged on its output peaks after release. The start from empty
+outputs at k = 0.05 and 1 kohm (--empty) is judged on both outputs reaching their 5 % windows together.
+"""
 
 import argparse
 import os
@@ -17,6 +21,8 @@ PERIOD = 1 / 6.78e6
 RELEASE_LEVEL = 1.2
 VO1_LIMIT = 1.26
 VO2_LIMIT = 2.625
+VO1_WINDOW = (1.14, 1.26)
+VO2_WINDOW = (2.375, 2.625)
 STRESS_LIMIT = 3.3
 CYCLES_AFTER_RELEASE = 30
 END_TOLERANCE = 1e-10
@@ -68,7 +74,15 @@ def falls_after(time, rstn, t_from, level=RELEASE_LEVEL):
     return int(np.count_nonzero((values[:-1] >= level) & (values[1:] < level)))
 
 
-def judge(vectors, devices, t_stop):
+def reach_time(time, vo1, vo2, t_from):
+    """First sample at or after t_from with both outputs inside their windows, or None."""
+    inside = ((time >= t_from) & (vo1 >= VO1_WINDOW[0]) & (vo1 <= VO1_WINDOW[1])
+              & (vo2 >= VO2_WINDOW[0]) & (vo2 <= VO2_WINDOW[1]))
+    hits = np.flatnonzero(inside)
+    return float(time[hits[0]]) if hits.size else None
+
+
+def judge(vectors, devices, t_stop, empty=False):
     """Figures and verdict of a cold start; the verdict is pass, fail or incomplete."""
     time = vectors.get("time")
     if time is None or len(time) < 2 or np.any(np.diff(time) < 0):
@@ -90,12 +104,16 @@ def judge(vectors, devices, t_stop):
         failures.append(f"{volts:.4f} V on {device} against {STRESS_LIMIT} V")
     if stopped_early:
         gaps.append(f"run stopped at {t_end * 1e6:.3f} us of {t_stop * 1e6:.3f} us")
-    if release is None:
+    # an event missing from a whole run fails, and from a run cut short leaves it incomplete
+    def missing(event):
         if stopped_early:
-            gaps.append("reset not released before the stop")
+            gaps.append(f"{event} before the stop")
         else:
-            failures.append(f"reset never released in {t_end * 1e6:.3f} us")
+            failures.append(f"{event} in {t_end * 1e6:.3f} us")
         return figures, verdict(failures, gaps), failures + gaps
+
+    if release is None:
+        return missing("reset not released")
 
     # outputs from release to the end
     keep = time >= release
@@ -105,6 +123,13 @@ def judge(vectors, devices, t_stop):
                    vo2_max=float(np.max(vo2[keep])), reset_drops=falls_after(time, rstn, release))
     if len(before["time"]):
         figures["stress_before_release_v"] = stress.worst_stress(before, devices)[0]
+
+    if empty:
+        reach = reach_time(time, vo1, vo2, release)
+        figures["reach_us"] = None if reach is None else reach * 1e6
+        if reach is None:
+            return missing("outputs not inside their windows together")
+        return figures, verdict(failures, gaps), failures + gaps
 
     if figures["vo1_max"] > VO1_LIMIT:
         failures.append(f"VO1 reaches {figures['vo1_max']:.4f} V against {VO1_LIMIT} V")
@@ -125,7 +150,8 @@ def verdict(failures, gaps):
 
 def report(figures, outcome, reasons):
     lines = []
-    for name in ("release_us", "run_end_us", "run_stop_us", "cycles_after_release", "vo1_max", "vo2_max"):
+    for name in ("release_us", "reach_us", "run_end_us", "run_stop_us", "cycles_after_release", "vo1_max",
+                 "vo2_max"):
         if name in figures:
             value = figures[name]
             lines.append(f"{name} = " + ("none" if value is None else f"{value:.4f}"))
@@ -142,14 +168,17 @@ def report(figures, outcome, reasons):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--deck", default="run.sp")
-    parser.add_argument("--raw", default="run.raw")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    parser.add_argument("--deck", default=os.path.join(folder, "run.sp"))
+    parser.add_argument("--raw", default=os.path.join(folder, "run.raw"))
+    parser.add_argument("--empty", action="store_true",
+                        help="start from empty outputs, judged on both outputs reaching their windows")
     args = parser.parse_args(argv)
     try:
         t_stop = tran_stop(args.deck)
         vectors = rawfile.read(args.raw)
         devices = list(netlist.devices(args.deck, stress.HV_MODELS))
-        figures, outcome, reasons = judge(vectors, devices, t_stop)
+        figures, outcome, reasons = judge(vectors, devices, t_stop, empty=args.empty)
     except (JudgeError, rawfile.RawError, netlist.NetlistError) as error:
         print(f"startup_post: {error}", file=sys.stderr)
         print("verdict = error")
