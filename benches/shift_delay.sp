@@ -8,12 +8,25 @@ vload vload 0 {vdd}
 * up: a 1.2 V logic source with 1 kohm and 1 ns edges
 vup up_source 0 pulse(0 {vdd_logic} 20n 1n 1n 99n 200n)
 rup up_source up_in 1k
-xup up_in up_out vddl_up vdda 0 shift_up
+xup up_in up_out vdda vddl_up vdda 0 shift_up
 
 * next stage: a logic input inside an analog block
 xupload_p up_load up_out vload vload sg13_hv_pmos w=2u l=0.4u ng=1
 xupload_n up_load up_out 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 cup up_out 0 10f
+
+* held in reset, on supplies of their own: the same input, and a high input on a starved logic
+* supply while vdda ramps up
+vdda_held vdda_held 0 {vdd}
+vddl_held vddl_held 0 {vdd_logic}
+xheld up_in held_out 0 vddl_held vdda_held 0 shift_up
+xheldload_p held_load held_out vload vload sg13_hv_pmos w=2u l=0.4u ng=1
+xheldload_n held_load held_out 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+cheld held_out 0 10f
+vddl_low vddl_low 0 0.3
+vdda_ramp vdda_ramp 0 pwl(0 0 200n {vdd})
+xramp vddl_low ramp_out 0 vddl_low vdda_ramp 0 shift_up
+cramp ramp_out 0 20f
 
 * down: a 2.5 V logic source with 1 kohm and 1 ns edges
 vdown down_source 0 pulse(0 {vdd} 20n 1n 1n 99n 200n)
@@ -25,7 +38,8 @@ cdown down_out 0 10f
 
 .control
 set num_threads=1
-save v(vdda) v(vddl) v(up_in) v(up_out) v(down_in) v(down_out) i(vdda) i(vddl_up) i(vddl)
+save v(vdda) v(vddl) v(up_in) v(up_out) v(down_in) v(down_out) v(held_out) v(ramp_out) v(vdda_ramp)
+save i(vdda) i(vddl_up) i(vddl)
 tran 10p 400n
 let high = v(vdda)[length(v(vdda)) - 1] / 2
 let low = v(vddl)[length(v(vddl)) - 1] / 2
@@ -45,6 +59,12 @@ else
   echo "up_delay_ns = $&up_delay"
   echo "down_delay_ns = $&down_delay"
 end
+
+* held shifters: highest output over the whole run
+meas tran held_max max v(held_out) from=0 to=400n
+meas tran ramp_max max v(ramp_out) from=0 to=400n
+let reset_out = max(held_max, ramp_max)
+echo "up_reset_v = $&reset_out"
 
 * supply over the second period, both edges included
 meas tran up_high avg i(vdda) from=200n to=400n

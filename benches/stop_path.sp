@@ -53,6 +53,9 @@ spreset_vo1 pre1 vo1 hold_vo1 0 preset_switch
 * operating point at slow_cold in the start-up of the beta multiplier and the ladder loop
 .nodeset v(xdut.vbn)=0.77 v(xdut.vbp)=1.6 v(xdut.xbias.kick)=0 v(xdut.xbias.biasb)=0
 .nodeset v(xdut.xbias.ready)={vdd} v(xdut.xbias.readyb)=0 v(xdut.rstn_h)={vdd}
+
+* the level shifters' reset feet, without which the transient operating point turns NaN at tt
+.nodeset v(xdut.xup_fw.foot)=0 v(xdut.xup_fast.foot)=0 v(xdut.xup_en_n.foot)=0 v(xdut.xup_en_p.foot)=0
 .nodeset v(xdut.vlp)=1.45 v(xdut.vln)=0.88 v(xdut.xladder.vr)=1.2 v(xdut.xladder.fb)=1.2
 
 * a 10 pS shunt on every node, a hundredth of the sign-off's rshunt, lets gmin stepping take its last step.

@@ -23,15 +23,15 @@ xdivider VO2 VSS div2 vo2_divider
 xcomp2 div2 VREF VDDA VSS vbn vbp TRIM_FULL24 TRIM_FULL23 TRIM_FULL22 TRIM_FULL21 TRIM_FULL20 full2 out_comp
 xguard AC VO2 VSS VDDA vbn vbp trn trp guard
 
-* level shifters into and out of the selector
+* level shifters into and out of the selector; the shifted outputs are held low until reset release
 xdown_full1 full1 full1_l VDDL VSS shift_down
 xdown_full2 full2 full2_l VDDL VSS shift_down
 xdown_rst rstn_h rst_l VDDL VSS shift_down
 xselector CLK rst_l full1_l full2_l en_n en_p fw fast VDDL VSS selector
-xup_en_n en_n en_n_h VDDL VDDA VSS shift_up
-xup_en_p en_p en_p_h VDDL VDDA VSS shift_up
-xup_fw fw fw_h VDDL VDDA VSS shift_up
-xup_fast fast fast_h VDDL VDDA VSS shift_up
+xup_en_n en_n en_n_h rstn_h VDDL VDDA VSS shift_up
+xup_en_p en_p en_p_h rstn_h VDDL VDDA VSS shift_up
+xup_fw fw fw_h rstn_h VDDL VDDA VSS shift_up
+xup_fast fast fast_h rstn_h VDDL VDDA VSS shift_up
 
 * estimated wire loads: 20 fF a signal route, 50 fF a bias line, 2 pF for each gate-drive strap
 cw1 full1 VSS 20f

@@ -7,6 +7,7 @@ S {}
 E {}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=IN}
 C {opin.sym} -200 -370 0 0 {name=p2 lab=OUT}
+C {ipin.sym} -200 -250 0 0 {name=p46 lab=RSTN}
 C {iopin.sym} -200 -340 0 0 {name=p3 lab=VDDL}
 C {iopin.sym} -200 -310 0 0 {name=p4 lab=VDDA}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=VSS}
@@ -38,7 +39,7 @@ C {lab_pin.sym} 380 -400 0 1 {name=p13 sig_type=std_logic lab=VSS}
 T {drives M4 only} 320 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 -400 0 0 {name=M3
 l=0.45u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -46,9 +47,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 640 -430 0 1 {name=p14 sig_type=std_logic lab=A}
 C {lab_pin.sym} 600 -400 0 0 {name=p15 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 640 -370 0 1 {name=p16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 -370 0 1 {name=p16 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 640 -400 0 1 {name=p17 sig_type=std_logic lab=VSS}
-T {pulls A against a limited M5} 580 -355 0 0 0.2 0.2 {}
+T {pulls A against a limited M5, twice M4 for the foot in series} 580 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 -400 0 0 {name=M4
 l=0.45u
 w=2u
@@ -61,7 +62,7 @@ C {lab_pin.sym} 900 -430 0 1 {name=p18 sig_type=std_logic lab=B}
 C {lab_pin.sym} 860 -400 0 0 {name=p19 sig_type=std_logic lab=IN_N}
 C {lab_pin.sym} 900 -370 0 1 {name=p20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 -400 0 1 {name=p21 sig_type=std_logic lab=VSS}
-T {matches M3} 840 -355 0 0 0.2 0.2 {}
+T {matches M3 with its foot} 840 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 0 {name=M5
 l=0.4u
 w=1u
@@ -140,3 +141,29 @@ C {lab_pin.sym} 340 0 0 0 {name=p43 sig_type=std_logic lab=A}
 C {lab_pin.sym} 380 30 0 1 {name=p44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 0 0 1 {name=p45 sig_type=std_logic lab=VSS}
 T {half of M7} 320 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 0 0 0 {name=M11
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 -30 0 1 {name=p47 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 600 0 0 0 {name=p48 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 640 30 0 1 {name=p49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 0 0 1 {name=p50 sig_type=std_logic lab=VSS}
+T {reset foot, as M3} 580 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 0 0 0 {name=M12
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 900 30 0 1 {name=p51 sig_type=std_logic lab=A}
+C {lab_pin.sym} 860 0 0 0 {name=p52 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 900 -30 0 1 {name=p53 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 900 0 0 1 {name=p54 sig_type=std_logic lab=VDDA}
+T {holds A high, OUT low, in reset} 840 45 0 0 0.2 0.2 {}
