@@ -28,10 +28,18 @@ the output comparators have no reserve level.
 
 Before reset release
 --------------------
-Until ``bias_por`` releases reset, the rectifier is a passive doubler on the body diodes of MN and MP. The selector
-holds its outputs low and the guard is disarmed. SCM's gate is driven by ``scm_pump`` from AC and is held no lower
-than a diode below VDRV, and the start devices across SCM, each diode-connected through 2 kohm, return C2's current
-while SCM is still off.
+Until ``bias_por`` releases reset, the rectifier is a passive doubler on the body diodes of MN and MP. VO1 stays
+below the selector's logic threshold for most of this time, so the selector cannot set its outputs. The four
+``shift_up`` level shifters therefore hold fw_h, en_n_h, en_p_h and fast_h low while RSTN is low, whatever their
+inputs are, so the drivers of S0X, MN and MP hold their gates off. The guard is disarmed. SCM's gate is driven by ``scm_pump`` from AC and is
+held no lower than a diode below VDRV, and the start devices across SCM, each diode-connected through 2 kohm,
+return C2's current while SCM is still off.
+
+S0X's gate is held at VSS by its final driver stage once VDRV passes about 0.6 V. Below that, GF follows AC
+through S0X's gate capacitance and reaches 0.39 to 0.50 V above VO1, where S0X carries at most 0.5 mA. While
+MN's body diode holds AC below VSS, S0X sees up to 0.86 V from gate to AC and carries part of that current from
+VO1 (``make startup`` at commit 22d5920, and a DC run of S0X alone at each corner's peak, schematic). The shifted
+outputs stay below 0.12 V before release in those runs.
 
 When VO2 passes the over-voltage level (2.6 V) before release, the freewheel is entered in this order:
 

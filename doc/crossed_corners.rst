@@ -57,6 +57,8 @@ at commit 9d0e4e5, on schematics. The ad_delay rows come from later runs of that
 run (``signoff sim benches/crossed.toml ad_delay --corner CORNER``), at commit 36666f0, whose deck carries the
 solver tolerances described below. bias_por has changed since (over-voltage comparator before release, its
 buffered output and the capacitors on its dividers), and its rows were not run again at the crossed corners.
+The shift_delay rows come from a run of that bench alone at the six corners at commit 22d5920, whose up
+shifter holds its output low until reset release.
 Each limit is the one of the row that holds the figure at the sign-off corners. The delay rows of the active
 diodes and the guard are set at slow_cold only, and are compared here
 with the same numbers.
@@ -297,12 +299,22 @@ with the same numbers.
    * - shift_delay
      - ``up_delay_ns``
      - at most 3
-     - 1.18
-     - 1.26
-     - 1.07
-     - 0.854
-     - 1.45
-     - 0.932
+     - 1.24
+     - 1.33
+     - 1.12
+     - 0.889
+     - 1.52
+     - 0.975
+     - met
+   * - shift_delay
+     - ``up_reset_v``
+     - at most 0.1
+     - 0.046
+     - 0.040
+     - 0.030
+     - 0.035
+     - 0.046
+     - 0.031
      - met
    * - shift_delay
      - ``down_delay_ns``

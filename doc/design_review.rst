@@ -21,8 +21,9 @@ S1 to S4. Runs named "pending" are not built yet and stand in ``signoff/pending`
      - Anti-parallel start devices across SCM, a two-stage pump from AC on SCM's gate until reset release
        (``scm_pump``), an over-voltage freewheel on VO2 above 2.6 V while reset is held, and the guard
        disarmed during reset.
-     - ``make startup`` (transistor cold start, not in CI): reset is released at 3.95 us (design failures);
-       ``benches/scm_pump.sp``; the settle row on the model (pending)
+     - ``make startup`` (transistor start at the four corners and from 0 V at tt, not in CI): reset is
+       released at 3.84 to 4.05 us (design failures); ``benches/scm_pump.sp``; the settle row on the model
+       (pending)
    * - R2
      - At k = 0.05 and 1 kohm, stops at high current let the tank swing past the rail, and the guard dumps C2
        in every cycle (PCE 28 to 52 %).
@@ -140,7 +141,8 @@ models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from
      - blocking
      - One long start device, no floating node; the start-up judge takes stress on every device from t = 0.
      - ``make startup_strong`` with stress from t = 0: bias_por stays inside its rails, but the run fails on
-       VO2 and on ad_p before release (design failures, pending); ``make startup`` has not finished
+       VO2 and on ad_p before release (design failures, pending); ``make startup`` fails on ad_p before
+       release at slow_cold and slow_hot (3.71 and 3.31 V, pending)
    * - N3
      - The isolated-well junctions of S0X and SCM (about 13 and 17 pF) were left out of the simulated netlist,
        and their bodies followed AC through switches with a 3 ns time constant.
@@ -169,6 +171,12 @@ models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from
      - minor
      - Decks tie the trims to the production codes of each corner's part at 27 C.
      - regulation and pce decks
+   * - N7
+     - Before release the shifted selector outputs latched at random, and at fast_hot S0X closed and VO1
+       stalled at 0.17 V.
+     - blocking
+     - ``shift_up`` holds its output low until reset release.
+     - ``make startup`` at four corners and from 0 V at tt, shift_up_reset
    * - L1
      - At 10 nF and 1 kohm a whole half delivers 150 to 470 mV into a 120 mV window, so every delivery must be
        cut, and each cut costs an event. The lowest loss of any law is then about 6 mW against 7.7 mW

@@ -610,3 +610,64 @@ corners and the six crossed corners. delay_n and delay_p read 4.16 and 3.58 ns a
 4.90 ns at slow_cold (``signoff sim signoff/hawdor.toml ad_delay`` and ``signoff sim benches/crossed.toml
 ad_delay``, one corner a run, commit 36666f0, schematic). The delay bench of the drawn core, which stops in the
 same slow ramp on the schematic, was not run with these tolerances.
+
+Cold start latched in freewheel before reset release
+----------------------------------------------------
+From empty outputs at k = 0.05 and 1 kohm, reset was not released in 10 us at fast_hot (``make startup``,
+commit 7c52004, schematic). The shifted selector outputs fw_h, en_n_h, en_p_h and fast_h latched at VO2 from
+about 2 us, S0X's gate sat at 0.65 to 0.73 V, and VO1 stayed at 0.17 to 0.18 V with VO2 at 0.66 V. The same deck
+at tt started from every node at 0 V failed the same way. From its operating point at tt it released reset at
+3.96 us and brought both outputs into their windows at 4.53 us, which was the only start that had been run.
+
+Cause: before release VO1 is far below the selector's logic threshold, so the selector cannot drive the inputs of
+the four ``shift_up`` level shifters, and each cross-coupled latch resolved by chance as VO2 passed 0.6 to 0.8 V.
+``fw_driver`` passes FW to S0X without looking at reset, so with fw_h high S0X closed, shorted the coil, and the
+passive doubler stopped below the release levels.
+
+Fix: ``shift_up`` has an RSTN input on ``bias_por``'s reset. A foot device in series with the input device that
+pulls the latch node A low, and a PMOS that holds A high while RSTN is low, keep the output low whatever the
+input and the logic supply are. The shifted outputs then stay below 0.12 V until release. The up delay grows by
+about 5 % (1.17 ns at tt), and the row shift_up_reset holds a shifter's output below 0.1 V in reset, also while
+VDDA ramps with a 0.3 V logic supply (31 to 46 mV at the four corners, 2.54 V at tt with RSTN tied high,
+shift_delay, commit 22d5920, schematic).
+
+.. list-table:: Start from empty outputs at k = 0.05 and 1 kohm (``make startup``, commit 22d5920, schematic)
+   :header-rows: 1
+
+   * - Run
+     - Reset release (us)
+     - Both outputs in their windows (us)
+     - Stress from t = 0 (V)
+     - Verdict
+   * - tt
+     - 3.845
+     - 4.537
+     - 3.15 (MP)
+     - pass
+   * - tt, every node at 0 V
+     - 3.839
+     - 4.537
+     - 3.15 (MP)
+     - pass
+   * - slow_cold
+     - 4.047
+     - 4.676
+     - 3.71 (ad_p)
+     - fail
+   * - slow_hot
+     - 3.883
+     - 4.536
+     - 3.31 (ad_p)
+     - fail
+   * - fast_hot
+     - 3.882
+     - 4.536
+     - 3.18 (MN)
+     - pass
+
+The start now fails only on stress before release, at the slow corners. The worst device is XMTON of ``ad_p``,
+the switch that joins the on-threshold tap to the input device's gate g1. While AC sits a body diode below VSS,
+g1 follows it through the input device's gate capacitance to -1.54 V at slow_cold, with VDDA at 2.17 V on the
+switch's well. The deck failed on stress at these corners before the fix as well, with 3.79 V on the same
+switch at slow_cold and 3.31 V on MP at slow_hot (commit 7c52004, schematic). Not fixed, since the switch and
+the input device are in the drawn core.

@@ -22,7 +22,7 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
    guard           AC past a rail by 0.4 V
    bias_por        beta multiplier, reset and over-voltage levels as ratios of VREF
    scm_pump        two-stage pump from AC onto the SCM gate until reset release or an over-voltage request
-   shift_up/down   1.2 V <-> 2.5 V
+   shift_up/down   1.2 V <-> 2.5 V; shift_up holds its output low until reset release
    selector        freewheel, enables and fast-stop mode from CLK
    fw_driver       S0X drive with break-before-make interlock, over-voltage request once SCM is sensed off
 ```
@@ -41,7 +41,9 @@ and the isolated wells (`doc/failures.rst`), and the rows they bear on were run 
 commit 3d32683 (marked B). The logic rows (marked L) come from `signoff sim` runs of the selector's own
 benches, described in `doc/logic.rst`. Figures marked S come from runs of one bench
 at one corner with `signoff sim`, after the decks were mended (`doc/failures.rst`). Figures marked C come from
-the clean-clone CI run of commit f2a1197, the circuit of this tree, on a machine shared with other runs.
+the clean-clone CI run of commit f2a1197, on a machine shared with other runs. Figures marked U come from
+`signoff sim` runs of commit 22d5920, whose level shifters hold their outputs low until reset release: the
+start-up runs of `make startup` and the block benches that the change bears on.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -64,8 +66,11 @@ the clean-clone CI run of commit f2a1197, the circuit of this tree, on a machine
 | ovp_cold_start (V, project row, reported) | | 2.695 B | 2.694 B | 2.699 B | 2.692 B |
 | ladder_loop_stability (deg) | 45 | 79.4 T | 98.1 T | 75.7 T | 65.4 T |
 | guard_delay (ns) | 3 at slow_cold | | 2.78 T | | |
-| shift_up_delay / shift_down_delay (ns) | 3 | 1.12 / 0.85 T | 1.45 / 1.09 T | 1.51 / 1.11 T | 0.93 / 0.73 T |
-| stop_path (ns, project row) | 3.5 | 6.45 S | operating point fails S (7.08 before the repairs) | 8.32 S | 6.12 S |
+| shift_up_delay / shift_down_delay (ns) | 3 | 1.17 / 0.85 U | 1.52 / 1.09 U | 1.59 / 1.11 U | 0.98 / 0.73 U |
+| shift_up_reset (V) | 0.1 | 0.038 U | 0.046 U | 0.040 U | 0.031 U |
+| stop_path (ns, project row) | 3.5 | 6.45 U | operating point fails U (7.08 before the repairs) | 8.32 U | 6.12 U |
+| start from empty, k = 0.05, 1 kohm: reset release / both outputs in their windows (us), `make startup` | | 3.85 / 4.54 U, from 0 V 3.84 / 4.54 U | 4.05 / 4.68 U | 3.88 / 4.54 U | 3.88 / 4.54 U |
+| start from empty: stress from t = 0 (V), `make startup` | 3.3 | 3.15 U, from 0 V 3.15 U | 3.71 U, fails | 3.31 U, fails | 3.18 U |
 | settle, model_agreement | | not built | | | |
 | logic_failures / logic_checks | 0 / 1000 | 0 / 322264 L | | | |
 | logic_reset (unknowns) | 0 | 0 L | | | |
@@ -86,11 +91,14 @@ hand and has no row. The block benches scm_pump, start_switch and well_standin h
 lists them and does not run them; their figures come from `signoff sim` runs by hand. ovp_interlock runs for
 its reported row ovp_cold_start.
 
-Outside CI, `make startup_strong` (k = 0.08, 10 kohm, judged from t = 0) still fails (commit 42cbfce). The
+Outside CI, `make startup` (k = 0.05, 1 kohm, from empty outputs) releases reset and brings both outputs into their
+5 % windows within 0.7 us of release at the four corners and from 0 V at tt, but fails on stress at slow_cold and
+slow_hot, where the on-threshold switch of ad_p sees 3.71 and 3.31 V before release (`signoff/pending`,
+`doc/failures.rst`). `make startup_strong` (k = 0.08, 10 kohm, judged from t = 0) still fails (commit 42cbfce). The
 over-voltage freewheel now holds VO2 at 2.74 V before release, against 2.87 V before, but AC peaks at 3.56 V and a
 device of ad_p sees 3.73 V, and after release VO1 reaches 1.278 V (`doc/failures.rst`). The crossed corners are in
-`doc/crossed_corners.rst`. The whole-circuit run time, the faster solver settings tried at every corner and the
-NaN from the gate current of the kit's PSP103 that stops them are in `doc/failures.rst`.
+`doc/crossed_corners.rst`. The whole-circuit run time, the faster solver settings tried at every corner and the NaN
+from the gate current of the kit's PSP103 that stops them are in `doc/failures.rst`.
 
 ## Use
 
@@ -107,7 +115,7 @@ Two commands set up and run everything on a fresh machine with the kit under `$P
 
 | target | what it runs |
 |---|---|
-| `make startup` | transistor cold start at k = 0.05 and 1 kohm from empty outputs, stress judged from t = 0 |
+| `make startup` | transistor start at k = 0.05 and 1 kohm from empty outputs at the four corners, and from every node at 0 V at tt, judged by `tools/startup_post.py --empty` on reset release, both outputs inside their 5 % windows together and stress from t = 0; each run prints `verdict = pass`, `fail` or `incomplete`, and the target fails unless every run passes |
 | `make startup_strong` | cold start at k = 0.08 and 10 kohm, judged by `tools/startup_post.py` from t = 0; its last line reads `verdict = pass`, `fail` or `incomplete`, and a run cut short by the solver is never a pass |
 | `make runtime` | every whole-circuit run at every corner on one thread each, written to `doc/runtime.rst` |
 | `make crossed` | each block's shortest bench at the crossed corners of `benches/crossed.toml` |
