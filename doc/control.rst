@@ -10,8 +10,9 @@ once (see Parking), and was not adopted.
 Rules
 -----
 1. A full output ends its diode's conduction at once (fast stop), and S0X closes after the dead time, so the
-   coil keeps its current and C2 is discharged. A minimum on time of 4 ns keeps a stale off decision from
-   ending a conduction as it starts.
+   coil keeps its current and C2 is discharged. The behavioural study assumes a minimum on time of 4 ns. The
+   active-diode chains have none: a conduction started by a slowly rising V_ds can end at once, and the body
+   diode then carries that half.
 2. At a clock edge, freewheel is entered when both outputs are full. The edges lie near zeros of the tank
    voltage.
 3. Freewheel is left at the edge that starts the half of an output below its lower threshold (falling edge

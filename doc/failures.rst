@@ -15,8 +15,11 @@ Active diode turned off by a stale off comparator
 -------------------------------------------------
 In the behavioural study the off comparator still reported "off" for a few nanoseconds after the on
 comparator fired, because the input had passed the off threshold only just before, so every conduction ended
-at once and the tank swung into the body diodes (``model/study.py``, k = 0.08, VO1 1.57 V). Fix: a minimum
-on time of 4 ns in each active-diode chain, during which only EN low or a fast stop can turn the switch off.
+at once and the tank swung into the body diodes (``model/study.py``, k = 0.08, VO1 1.57 V). Fix, in the
+behavioural study only: a minimum on time of 4 ns, during which only EN low or a fast stop can turn the switch
+off. The active-diode chains were built without it. Their ON is held only by hold = NAND(permb, onb), so it lasts
+as long as the comparator agrees, and a conduction started by a slowly rising V_ds can end at once and leave
+that half to the body diode.
 
 Control law out of reach at k = 0.03 and k = 0.05 (first attempt on regulation_weak and pce)
 -----------------------------------------------------------------------------------------------

@@ -54,8 +54,8 @@ start-up runs of `make startup` and the block benches that the change bears on.
 | pce (%) | 70 | 37.2 P, no operating point C | 23.3 P, no operating point C | 20.2 P | run stops P |
 | pce_regulation (error %) | 5 | 10.7 P | 15.1 P | 9.1 P | run stops P |
 | controller_current (uA) | 180 | 121.3 P | | | |
-| delay_p, drawn core alone (ns) | 8 at slow_cold | | 6.00 extracted | | |
-| delay_n / delay_p, whole-circuit bench (ns) | 8 at slow_cold | | 6.29 / 4.90 S | | |
+| delay_p, drawn core alone, input through its measured threshold (codes at 7) at 10 mV/ns, power-switch gate as load (ns) | 8 at slow_cold | | 6.00 extracted | | |
+| delay_n / delay_p, ad_delay block bench, input and load as above (ns) | 8 at slow_cold | | 6.29 / 4.90 S | | |
 | trim_error / trim_range (mV, 20 samples) | 6 / 30 | 2.24 to 5.55 / 31.35 to 34.68 T | | | |
 | full_level_vo1 / full_level_vo2 trimmed (mV, 20 samples) | 3 / 6 | -1.65 to 0.65 / -2.5 to 1.3 T | | | |
 | full_delay (ns) | 3 | 2.47 T | 2.48 T | 2.91 T | 2.46 T |
@@ -75,6 +75,11 @@ start-up runs of `make startup` and the block benches that the change bears on.
 | logic_failures / logic_checks | 0 / 1000 | 0 / 322264 L | | | |
 | logic_reset (unknowns) | 0 | 0 L | | | |
 | logic_violations / logic_setup / logic_hold (ns), worst of the flow's slow and fast corners | 0 / 0 / 0 | 0 / 42.862 / 0.348 L | | | |
+
+At the slower V_ds of k = 0.05 with 1 kohm at slow_cold, MP's turn-off in the whole circuit takes longer than
+8 ns: V_ds fell through MP's +5 mV off threshold at 7 mV/ns and MP's gate turned off 9.2 ns later, while MN's
+turn-offs at 1.5 to 12.5 mV/ns took 2.0 to 4.2 ns (`make startup`, slow_cold, after reset release, commit
+22d5920, schematic).
 
 The typical regulation rows are missed after their recorded attempts (`doc/failures.rst`). stress_strong is
 met at every corner where the run finished; stress_weak_typical and the controller current were met in the
@@ -122,6 +127,12 @@ Two commands set up and run everything on a fresh machine with the kit under `$P
 | `make benches` | regenerates the whole-circuit decks from the behavioural link model |
 | `make study` | repeats the control-law study (`model/park.py` holds the parking study) |
 | `make picture` | redraws `doc/ad_p_layout.png` |
+
+The production trim (`tools/trim.py`) searches the four 4-bit active-diode codes and the two 5-bit
+output-comparator codes at 27 C and ties each of the 26 trim pins high or low. The trim pins are VDDA-level
+inputs: a one is tied to VDDA (VO2) and a zero to VSS. A 1.2 V high does not close the ad_n ladder switches
+(one switch at the 0.65 V of its ladder node reads 0.15 to 390 Mohm with its gate at 1.2 V and 230 to 280 ohm
+at 2.5 V, hand DC runs at ff 85 C, tt 27 C and ss -20 C, schematic).
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches over the corners
 and judges every row. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
