@@ -81,13 +81,14 @@ At the slower V_ds of k = 0.05 with 1 kohm at slow_cold, MP's turn-off in the wh
 turn-offs at 1.5 to 12.5 mV/ns took 2.0 to 4.2 ns (`make startup`, slow_cold, after reset release, commit
 22d5920, schematic).
 
-The typical regulation rows are missed after their recorded attempts (`doc/failures.rst`). stress_strong is
-met at every corner where the run finished; stress_weak_typical and the controller current were met in the
-last full runs (P) and have no figure in CI. Since the repairs of the start-up path, the regulation_weak deck
-at tt and the pce deck at tt and slow_cold find no operating point (`signoff/pending`). The 70 % PCE row is out of reach in
-this topology at the specified point: the loss floor at one park a cycle, from the kit's devices, is about
-55 % (`doc/loss_floor.rst`). A parked-tank law was studied and built once on transistors and was not adopted
-(`doc/control.rst`, Parking). The drawn core passes DRC and LVS in `signoff/ad_p.toml` (`doc/layout.rst`).
+The typical regulation rows are missed after their recorded attempts (`doc/failures.rst`). stress_strong is met at
+every corner where the run finished; stress_weak_typical and the controller current were met in the last full runs
+(P) and have no figure in CI. Since the repairs of the start-up path, the pce deck at slow_cold finds no operating
+point, and the regulation_weak and pce decks at tt found none in the clean-clone CI of commit f2a1197 but find
+theirs at commit 22d5920 (`signoff/pending`). The 70 % PCE row is out of reach in this topology at the specified
+point: the loss floor at one park a cycle, from the kit's devices, is about 55 % (`doc/loss_floor.rst`). A
+parked-tank law was studied and built once on transistors and was not adopted (`doc/control.rst`, Parking). The
+drawn core passes DRC and LVS in `signoff/ad_p.toml` (`doc/layout.rst`).
 
 The ladder_loop bench breaks the loop at the probe resistor in front of the amplifier's input, not at its
 output as the row's wording says: breaking at the output node, which drives a Miller-loaded gate, gave a phase
