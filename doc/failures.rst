@@ -674,3 +674,15 @@ g1 follows it through the input device's gate capacitance to -1.54 V at slow_col
 switch's well. The deck failed on stress at these corners before the fix as well, with 3.79 V on the same
 switch at slow_cold and 3.31 V on MP at slow_hot (commit 7c52004, schematic). Not fixed, since the switch and
 the input device are in the drawn core.
+
+Stop path deck's operating point turns NaN after the level-shifter change
+--------------------------------------------------------------------------
+With the reset foot in each ``shift_up``, the stop_path deck at tt lost its operating point: gmin and source
+stepping failed as before, and the transient operating point, which had reached the state of the deck's
+``.ic`` and ``.nodeset`` values, turned NaN on every node (``signoff sim`` of the tree that became commit
+22d5920, before the fix below, schematic). The cause is the NaN from the kit's PSP103 gate current met before (see "Where the
+whole-circuit run time goes"), reached on another Newton path. Fix: a ``.nodeset`` of the four foot nodes at
+0 V, their value in the running state. The deck then reads 6.447 ns at tt, 8.317 ns at slow_hot and 6.120 ns at
+fast_hot, as before the change, and still finds no operating point at slow_cold. A further ``.nodeset`` of the
+shifted outputs and latch nodes at their running values made the tt operating point fail again, so it was
+left out.
