@@ -152,8 +152,8 @@ models. The cases N1 to N6 and L1 to L3 came from that review, and P1 to P6 from
        stalled the operating point of regulation_strong at slow_cold and slow_hot and are left out. The body
        switches are 400 and 500 um.
      - well_standin bench at every corner (bodies within 0.74 V of a 1 V/ns edge, design failures),
-       ``make startup_strong``, regulation_strong (run at tt, slow_cold and slow_hot in the clean-clone CI of
-       commit f2a1197); the regulation_weak and pce decks find no operating point at tt with it
+       ``make startup_strong``, regulation_strong (run at the four corners in the clean-clone CI of commit
+       66d03e3); the pce deck finds no operating point at slow_cold with it
    * - N4
      - FULL plus the driver chain took 3.7 to 4.7 ns at tt, which leaves VO1 near 1.29 V at k = 0.08, and no
        row held the stop path.

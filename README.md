@@ -30,27 +30,27 @@ selector is SystemVerilog synthesised to sg13g2_stdcell on VO1.
 ## Results
 
 Every figure names the run that made it and is schematic unless marked extracted or model. A 100-cycle
-whole-circuit run takes 50 to 65 minutes on one thread of this machine for regulation_strong and over 75
-minutes for regulation_weak, and twelve such runs do not fit CI's time on eight cores. The sign-off in CI
-therefore runs regulation_strong in full and stops regulation_weak and pce at 15 minutes, so their rows have
-no figure in CI and stand in `signoff/pending`. The whole-circuit figures below come from full runs: the
-trial sign-off of commit 31b9f20 with 75-minute limits (marked T), and the sign-off of commit 173209e
-(marked P), whose circuit also differs in bias_por, the trims and the ladder segments. Since T, power_stage,
-scm_pump, fw_driver and bias_por have changed for the over-voltage freewheel before release, the start devices
-and the isolated wells (`doc/failures.rst`), and the rows they bear on were run again as block benches at
-commit 3d32683 (marked B). The logic rows (marked L) come from `signoff sim` runs of the selector's own
-benches, described in `doc/logic.rst`. Figures marked S come from runs of one bench
-at one corner with `signoff sim`, after the decks were mended (`doc/failures.rst`). Figures marked C come from
-the clean-clone CI run of commit f2a1197, on a machine shared with other runs. Figures marked U come from
-`signoff sim` runs of commit 22d5920, whose level shifters hold their outputs low until reset release: the
-start-up runs of `make startup` and the block benches that the change bears on.
+whole-circuit run takes 50 to 65 minutes on one thread of this machine for regulation_strong and over 75 minutes
+for regulation_weak, and twelve such runs do not fit CI's time on eight cores. The sign-off in CI therefore runs
+regulation_strong in full and stops regulation_weak and pce at 15 minutes, so their rows have no figure in CI and
+stand in `signoff/pending`. The whole-circuit figures below come from full runs: the trial sign-off of commit
+31b9f20 with 75-minute limits (marked T), and the sign-off of commit 173209e (marked P), whose circuit also differs
+in bias_por, the trims and the ladder segments. Since T, power_stage, scm_pump, fw_driver and bias_por have changed
+for the over-voltage freewheel before release, the start devices and the isolated wells (`doc/failures.rst`), and
+the rows they bear on were run again as block benches at commit 3d32683 (marked B). The logic rows (marked L) come
+from `signoff sim` runs of the selector's own benches, described in `doc/logic.rst`. Figures marked S come from
+runs of one bench at one corner with `signoff sim`, after the decks were mended (`doc/failures.rst`). Figures
+marked C come from the clean-clone CI run of commit f2a1197, on a machine shared with other runs. Figures marked U
+come from `signoff sim` runs of commit 22d5920, whose level shifters hold their outputs low until reset release:
+the start-up runs of `make startup` and the block benches that the change bears on. Figures marked D come from the
+clean-clone CI run of commit 66d03e3, whose circuit is that of U, in 72 minutes on this machine.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
 | regulation_weak (error %) | 5 | 6.80 P, no operating point C | run stops P | 8.94 P | 6.99 P |
-| regulation_strong (error %) | 5 | 6.78 C | 7.31 C | 7.58 C | run stopped at 85 minutes C (6.65 T) |
+| regulation_strong (error %) | 5 | 6.78 D | 7.31 D | 7.58 D | 6.54 D |
 | stress_weak (V) | 3.3 | 3.14 P | run stops P | 3.09 P | 3.09 P |
-| stress_strong (V) | 3.3 | 3.16 C | 3.21 C | 3.21 C | run stopped at 85 minutes C (3.09 T) |
+| stress_strong (V) | 3.3 | 3.16 D | 3.21 D | 3.21 D | 3.09 D |
 | pce (%) | 70 | 37.2 P, no operating point C | 23.3 P, no operating point C | 20.2 P | run stops P |
 | pce_regulation (error %) | 5 | 10.7 P | 15.1 P | 9.1 P | run stops P |
 | controller_current (uA) | 180 | 121.3 P | | | |
@@ -82,13 +82,13 @@ turn-offs at 1.5 to 12.5 mV/ns took 2.0 to 4.2 ns (`make startup`, slow_cold, af
 22d5920, schematic).
 
 The typical regulation rows are missed after their recorded attempts (`doc/failures.rst`). stress_strong is met at
-every corner where the run finished; stress_weak_typical and the controller current were met in the last full runs
-(P) and have no figure in CI. Since the repairs of the start-up path, the pce deck at slow_cold finds no operating
-point, and the regulation_weak and pce decks at tt found none in the clean-clone CI of commit f2a1197 but find
-theirs at commit 22d5920 (`signoff/pending`). The 70 % PCE row is out of reach in this topology at the specified
-point: the loss floor at one park a cycle, from the kit's devices, is about 55 % (`doc/loss_floor.rst`). A
-parked-tank law was studied and built once on transistors and was not adopted (`doc/control.rst`, Parking). The
-drawn core passes DRC and LVS in `signoff/ad_p.toml` (`doc/layout.rst`).
+every corner (D); stress_weak_typical and the controller current were met in the last full runs (P) and have no
+figure in CI. Since the repairs of the start-up path, the pce deck at slow_cold finds no operating point, and the
+regulation_weak and pce decks at tt found none in the clean-clone CI of commit f2a1197 but find theirs at commit
+22d5920 (`signoff/pending`). The 70 % PCE row is out of reach in this topology at the specified point: the loss
+floor at one park a cycle, from the kit's devices, is about 55 % (`doc/loss_floor.rst`). A parked-tank law was
+studied and built once on transistors and was not adopted (`doc/control.rst`, Parking). The drawn core passes DRC
+and LVS in `signoff/ad_p.toml` (`doc/layout.rst`).
 
 The ladder_loop bench breaks the loop at the probe resistor in front of the amplifier's input, not at its
 output as the row's wording says: breaking at the output node, which drives a Miller-loaded gate, gave a phase
