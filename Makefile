@@ -107,13 +107,29 @@ typical-%: build/%/run.sp
 	  status=$$?; grep -E '^[a-z_0-9]+ = ' run.log; exit $$status
 	$(PYTHON) tools/bench_post.py --deck build/$*/run.sp --raw build/$*/run.raw $(if $(filter pce,$*),--pce)
 
-# crossed corners, outside the sign-off: each block's shortest bench at the corners of benches/crossed.toml
-CROSSED_BENCHES := bias_por_levels bias_startup ad_delay ladder_loop out_comp_threshold guard_delay shift_delay stop_path
+# crossed corners, outside the sign-off: each block's shortest bench and the drawn ad_p core at the corners of
+# benches/crossed_corners.toml, and the whole circuit at the three that no sign-off corner shares with it
+CROSSED_BENCHES := bias_por_levels bias_startup ad_delay ladder_loop out_comp_threshold guard_delay shift_delay \
+  stop_path scm_pump ovp_interlock start_switch well_standin
 CROSSED_JOBS ?= 2
 CROSSED_CORNERS := slow_cold_high,slow_hot_high,fast_hot_low,fast_cold_high,slow_bcs_cold,fast_wcs_hot
+CROSSED_CIRCUIT_CORNERS := fast_cold_high,slow_bcs_cold,fast_wcs_hot
+comma := ,
 
-crossed: netlists selector
+.PHONY: crossed_circuit
+
+crossed: netlists selector layout
 	signoff sim -j $(CROSSED_JOBS) benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed
+	signoff sim -j $(CROSSED_JOBS) benches/crossed_ad_p.toml ad_p_delay --corner $(CROSSED_CORNERS) --out build/crossed_ad_p
+
+# about an hour a run on one thread
+crossed_circuit: netlists selector
+	signoff sim -j $(CROSSED_JOBS) benches/crossed.toml regulation_strong startup --corner $(CROSSED_CIRCUIT_CORNERS) \
+	  --out build/crossed_circuit
+	@status=0; for corner in $(subst $(comma), ,$(CROSSED_CIRCUIT_CORNERS)); do \
+	  echo "== startup $$corner"; cat build/crossed_circuit/spec/startup/$$corner/post.log 2>/dev/null; \
+	  grep -qs '^verdict = pass$$' build/crossed_circuit/spec/startup/$$corner/post.log || status=1; \
+	done; exit $$status
 
 # selector logic: reference-model bench on the RTL, reset test on the netlist, stock flow
 STDCELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog

@@ -69,7 +69,8 @@ def trim_tie_lines():
     """Each trim pin tied to VDDA or VSS as the production trim sets it for the corner's process."""
     per_process = {process: dict(trim_levels(trims)) for process, trims in PRODUCTION_TRIMS.items()}
     lines = ["* trim pins as the production trim ties them for this corner's part; the corner's process is told",
-             "* by its supply (ss at 2.375 V, ff at 2.625 V, tt at 2.5 V)",
+             "* by its supply (ss at 2.375 V, ff at 2.625 V, tt at 2.5 V) unless the corner sets process_ss and",
+             "* process_ff, whose later definition wins (benches/crossed_corners.toml)",
              ".param process_ss={vdd < 2.44} process_ff={vdd > 2.56}"]
     for pin, _ in trim_levels(PRODUCTION_TRIMS["tt"]):
         level = (f"process_ss ? {per_process['ss'][pin]} : process_ff ? {per_process['ff'][pin]} : "
