@@ -118,17 +118,24 @@ comma := ,
 
 .PHONY: crossed_circuit
 
+# stop_path misses its row, so the first run fails; the second runs all the same
 crossed: netlists selector layout
-	signoff sim -j $(CROSSED_JOBS) benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed
-	signoff sim -j $(CROSSED_JOBS) benches/crossed_ad_p.toml ad_p_delay --corner $(CROSSED_CORNERS) --out build/crossed_ad_p
+	@status=0; \
+	signoff sim -j $(CROSSED_JOBS) benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	  --out build/crossed || status=1; \
+	signoff sim -j $(CROSSED_JOBS) benches/crossed_ad_p.toml ad_p_delay --corner $(CROSSED_CORNERS) \
+	  --out build/crossed_ad_p || status=1; \
+	exit $$status
 
-# about an hour a run on one thread
+# about an hour a run on one thread; regulation_strong misses its row, and the starts are judged all the same
 crossed_circuit: netlists selector
+	@status=0; \
 	signoff sim -j $(CROSSED_JOBS) benches/crossed.toml regulation_strong startup --corner $(CROSSED_CIRCUIT_CORNERS) \
-	  --out build/crossed_circuit
-	@status=0; for corner in $(subst $(comma), ,$(CROSSED_CIRCUIT_CORNERS)); do \
+	  --out build/crossed_circuit || status=1; \
+	for corner in $(subst $(comma), ,$(CROSSED_CIRCUIT_CORNERS)); do \
 	  echo "== startup $$corner"; cat build/crossed_circuit/spec/startup/$$corner/post.log 2>/dev/null; \
 	  grep -qs '^verdict = pass$$' build/crossed_circuit/spec/startup/$$corner/post.log || status=1; \
+	  test -s build/crossed_circuit/spec/startup/$$corner/post.log || echo "verdict = error (no judged run)"; \
 	done; exit $$status
 
 # selector logic: reference-model bench on the RTL, reset test on the netlist, stock flow

@@ -3,9 +3,11 @@ Crossed corners
 
 The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with
 high supply and best-case passives. The specification's ranges also allow the crossings below, so each block's
-shortest bench is run once at each of them, outside CI. The corners are in ``benches/crossed.toml``, which
-includes ``signoff/hawdor.toml`` and adds only corners, so every bench and row is the sign-off's own. It lives
-outside ``signoff/`` because CI runs every configuration there. ``make crossed`` runs it.
+shortest bench, the drawn ad_p core and the whole circuit are run at them, outside CI. The corners are in
+``benches/crossed_corners.toml``. ``benches/crossed.toml`` joins them to the benches of ``signoff/hawdor.toml``
+and ``benches/startup.toml``, and ``benches/crossed_ad_p.toml`` to those of ``signoff/ad_p.toml``, so every bench
+and row is the sign-off's own. They live outside ``signoff/`` because CI runs every configuration there.
+``make crossed`` runs the blocks and the drawn core, ``make crossed_circuit`` the whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -46,22 +48,19 @@ outside ``signoff/`` because CI runs every configuration there. ``make crossed``
      - 85
      - wcs
 
-The logic supply follows the analog supply (1.14 V with 2.375 V, 1.26 V with 2.625 V).
+The logic supply follows the analog supply (1.14 V with 2.375 V, 1.26 V with 2.625 V). The whole-circuit decks
+make their own supplies from the coil and take the corner's supply only for the clock and, at the sign-off
+corners, to tell the process for the production trim ties; each crossed corner names its process for them
+instead (``process_ss``, ``process_ff``). For the whole circuit, slow_cold_high, slow_hot_high and fast_hot_low are
+therefore the sign-off corners slow_cold, slow_hot and fast_hot with a clock of another amplitude, and only
+fast_cold_high, slow_bcs_cold and fast_wcs_hot are new.
 
-Results
--------
-The figures below come from ``make crossed CROSSED_JOBS=1`` with the stop path left out, that is
-``signoff sim -j 1 benches/crossed.toml bias_por_levels bias_startup ad_delay ladder_loop out_comp_threshold
-guard_delay shift_delay --corner slow_cold_high,slow_hot_high,fast_hot_low,fast_cold_high,slow_bcs_cold,fast_wcs_hot``
-at commit 9d0e4e5, on schematics. The ad_delay rows come from later runs of that bench alone, one corner a
-run (``signoff sim benches/crossed.toml ad_delay --corner CORNER``), at commit 36666f0, whose deck carries the
-solver tolerances described below. bias_por has changed since (over-voltage comparator before release, its
-buffered output and the capacitors on its dividers), and its rows were not run again at the crossed corners.
-The shift_delay rows come from a run of that bench alone at the six corners at commit 22d5920, whose up
-shifter holds its output low until reset release.
-Each limit is the one of the row that holds the figure at the sign-off corners. The delay rows of the active
-diodes and the guard are set at slow_cold only, and are compared here
-with the same numbers.
+Blocks and the drawn core
+-------------------------
+The figures below come from ``make crossed CROSSED_JOBS=2`` on a clean clone of commit 2a9d4d6, on schematics,
+and on the extracted ad_p for ``ad_p_delay``. Each limit is the one of the row that holds the figure at the
+sign-off corners; the delay rows of the active diodes and the guard are set at slow_cold only, and are compared
+here with the same numbers.
 
 .. list-table::
    :header-rows: 1
@@ -79,33 +78,53 @@ with the same numbers.
    * - bias_por_levels
      - ``ovp_vo2_v``
      - 2.55 to 2.65
-     - 2.59
-     - 2.6
-     - 2.6
-     - 2.6
-     - 2.6
-     - 2.59
+     - 2.583
+     - 2.584
+     - 2.586
+     - 2.585
+     - 2.586
+     - 2.583
      - met
    * - bias_por_levels
      - ``release_vo2_v``
      - 2.15 to 2.25
-     - 2.2
-     - 2.2
-     - 2.2
-     - 2.2
-     - 2.2
-     - 2.2
+     - 2.192
+     - 2.194
+     - 2.197
+     - 2.196
+     - 2.196
+     - 2.194
      - met
    * - bias_por_levels
      - ``release_vo1_v``
      - 0.95 to 1.05
+     - 0.995
+     - 0.997
+     - 0.999
      - 0.998
      - 0.999
-     - 1
-     - 1
-     - 1
-     - 0.999
+     - 0.997
      - met
+   * - bias_por_levels
+     - ``reset_vo2_v``
+     - reported
+     - 1.774
+     - 1.778
+     - 1.783
+     - 1.781
+     - 1.780
+     - 1.778
+     - reported
+   * - bias_por_levels
+     - ``reset_vo1_v``
+     - reported
+     - 0.783
+     - 0.786
+     - 0.789
+     - 0.787
+     - 0.787
+     - 0.786
+     - reported
    * - bias_startup
      - ``start_us``
      - at most 5
@@ -119,12 +138,12 @@ with the same numbers.
    * - bias_startup
      - ``start_fast_us``
      - at most 5
-     - 0.571
-     - 0.649
-     - 0.679
-     - 0.457
-     - 0.677
-     - 0.564
+     - 0.511
+     - 0.633
+     - 0.659
+     - 0.464
+     - 0.648
+     - 0.562
      - met
    * - bias_startup
      - ``start_ripple_us``
@@ -133,68 +152,48 @@ with the same numbers.
      - 0
      - 0
      - 0
-     - 0
+     - 0.413
      - 0
      - met
    * - bias_startup
      - ``unit_nmos_ua``
      - 0.5 to 2
-     - 0.797
-     - 1.09
-     - 1.4
-     - 1.05
-     - 1.02
-     - 1.07
-     - met
-   * - bias_startup
-     - ``unit_nmos_fast_ua``
-     - 0.5 to 2
-     - 0.797
-     - 1.09
-     - 1.4
-     - 1.05
-     - 1.02
-     - 1.07
-     - met
-   * - bias_startup
-     - ``unit_nmos_ripple_ua``
-     - 0.5 to 2
-     - 0.797
-     - 1.09
-     - 1.4
-     - 1.05
-     - 1.02
-     - 1.07
+     - 0.789
+     - 1.08
+     - 1.39
+     - 1.04
+     - 1.01
+     - 1.06
      - met
    * - bias_startup
      - ``excursion_v``
      - at most 0.5
+     - 0.128
+     - 0.053
+     - 0.039
+     - 0.121
      - 0.127
-     - 0.0494
-     - 0.0381
-     - 0.118
-     - 0.126
-     - 0.0413
+     - 0.042
      - met
    * - bias_startup
      - ``excursion_fast_v``
      - at most 0.5
+     - 0.135
+     - 0.077
+     - 0.059
+     - 0.123
      - 0.133
-     - 0.0744
-     - 0.0568
-     - 0.121
-     - 0.131
-     - 0.0554
+     - 0.064
      - met
    * - bias_startup
      - ``bias_por_ua``
      - reported
-     - 7.49
-     - 9.86
-     - 11.4
-     - 9.94
-     - 8.54
-     - 9.75
+     - 6.04
+     - 7.82
+     - 10.1
+     - 8.03
+     - 7.59
+     - 7.76
      - reported
    * - ad_delay
      - ``n_delay_ns``
@@ -236,6 +235,16 @@ with the same numbers.
      - 18.2
      - 16.7
      - reported
+   * - ad_p_delay, extracted
+     - ``p_delay_ns``
+     - at most 8
+     - 6.09
+     - 6.51
+     - 4.95
+     - 4.50
+     - 6.79
+     - 5.77
+     - met
    * - ladder_loop
      - ``phase_margin_deg``
      - at least 45
@@ -264,13 +273,13 @@ with the same numbers.
      - 2.44
      - 2.09
      - 2.29
-     - 2.7
+     - 2.70
      - met
    * - out_comp_threshold
      - ``out_comp_ua``
      - reported
      - 76.5
-     - 85
+     - 85.0
      - 86.1
      - 78.2
      - 76.4
@@ -282,14 +291,14 @@ with the same numbers.
      - 2.79
      - 2.61
      - 1.21
-     - 1.7
+     - 1.70
      - 2.83
      - 1.19
      - met
    * - guard_delay
      - ``guard_ua``
      - reported
-     - 2.2
+     - 2.20
      - 2.19
      - 2.19
      - 2.22
@@ -324,26 +333,249 @@ with the same numbers.
      - 0.816
      - 0.694
      - 1.09
-     - 0.73
+     - 0.730
      - met
+   * - stop_path
+     - ``stop_ns``
+     - at most 3.5
+     - 6.40
+     - 7.52
+     - 6.72
+     - 5.13
+     - 6.88
+     - 6.36
+     - missed
 
-Every row holds at every crossing. The bias_por levels move by less than 6 mV over the six corners, since they are
-resistor ratios of VREF, and the bias unit current stays within 0.80 to 1.40 uA. The narrowest margins are FULL at
-slow_hot_high (2.88 ns against 3 ns) and the guard at slow_bcs_cold (2.83 ns against 3 ns). The supply currents are
-highest at fast_hot_low, where ad_n and ad_p draw 24.3 and 28.8 uA, against 13.2 and 16.6 uA at tt and their 20 uA
-budgets (the budgets are set at tt).
+Every row holds at every crossing except stop_path, which misses its 3.5 ns at all six as it does at the sign-off
+corners (``signoff/pending``). At slow_cold_high, which differs from slow_cold only in its supply, the stop path
+deck finds the operating point that it does not find at slow_cold. The bias_por levels that have a row move by at most
+5 mV over the six corners, since they are resistor ratios of VREF. The narrowest margins of the rows met are FULL at
+slow_hot_high (2.88 ns against 3 ns) and the guard at slow_bcs_cold (2.83 ns against 3 ns). The drawn ad_p is
+slowest at slow_bcs_cold, 6.79 ns against 8 ns, where its schematic in ad_delay gives 6.21 ns. The supply
+currents are highest at fast_hot_low, where ad_n and ad_p draw 24.3 and 28.8 uA, against 13.2 and 16.6 uA at tt
+and their 20 uA budgets (the budgets are set at tt).
 
-At commit 9d0e4e5 the delay transient of ad_delay stopped at fast_cold_high with "timestep too small" at 35.5 ns on
-node vlp, the ladder-current input of both chains. The cause was in the deck, not in the circuit. The bench holds
-vlp with a current-controlled source and a diode-connected PMOS in place of ladder_bias, and vlp stood at 1.601 V
-until the stop, which came after a 2.8 ns step into the input edge that turns both input stages on. The
-ladder_bias loop itself has 78.9 degrees of phase margin at that corner. With the tolerances of the whole-circuit decks (abstol
-1e-10, vntol 1e-5, chgtol 1e-15) the bench finishes at all six crossings and at the four sign-off corners. delay_n
-and delay_p then read 6.29 and 4.90 ns at slow_cold, against 6.28 and 4.89 ns in the trial sign-off of commit
-31b9f20 (``doc/failures.rst``).
+The block benches without a row, from the same run, against the ranges at the four sign-off corners given in
+``doc/failures.rst`` (commit 6806f4d, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Sign-off corners
+     - slow_cold_high
+     - slow_hot_high
+     - fast_hot_low
+     - fast_cold_high
+     - slow_bcs_cold
+     - fast_wcs_hot
+   * - ovp_interlock
+     - ``ovp_vo2_v`` (V)
+     - 2.692 to 2.699
+     - 2.694
+     - 2.699
+     - 2.692
+     - 2.692
+     - 2.700
+     - 2.689
+   * - ovp_interlock
+     - ``scm_off_ns``
+     - 3.6 to 4.6
+     - 3.62
+     - 4.60
+     - 4.33
+     - 3.24
+     - 3.52
+     - 4.35
+   * - ovp_interlock
+     - ``s0x_on_ns``
+     - 6.8 to 8.9
+     - 6.82
+     - 8.86
+     - 7.89
+     - 5.88
+     - 6.70
+     - 7.95
+   * - ovp_interlock
+     - ``overlap_v``
+     - below 0
+     - -0.820
+     - -0.783
+     - -0.791
+     - -0.824
+     - -0.820
+     - -0.789
+   * - ovp_interlock
+     - ``ct_peak_v``
+     - 2.66 to 3.07
+     - 2.86
+     - 3.07
+     - 2.66
+     - 2.52
+     - 2.96
+     - 2.60
+   * - ovp_interlock
+     - ``stress_v`` (S0X)
+     - 3.47 to 3.64
+     - 3.55
+     - 3.64
+     - 3.47
+     - 3.43
+     - 3.51
+     - 3.51
+   * - scm_pump
+     - ``ovp_gate_off_ns``
+     - 3.3 to 4.2
+     - 3.29
+     - 4.17
+     - 3.78
+     - 2.70
+     - 3.03
+     - 3.87
+   * - scm_pump
+     - ``ovp_gate_back_ns``
+     - 22 to 24
+     - 24.0
+     - 23.5
+     - 21.6
+     - 20.6
+     - 24.0
+     - 21.6
+   * - start_switch
+     - ``reset_p12_ma``
+     - 83 to 139
+     - 94.2
+     - 82.8
+     - 139
+     - 171
+     - 94.2
+     - 139
+   * - start_switch
+     - ``off_p005_ua``
+     - 7 to 11
+     - 7.12
+     - 7.65
+     - 11.4
+     - 11.0
+     - 10.3
+     - 8.21
+   * - start_switch
+     - ``off_p12_ua``
+     - 1900 to 11400
+     - 1930
+     - 3100
+     - 11400
+     - 2090
+     - 2000
+     - 3090
+   * - well_standin
+     - ``bf_over_ac_v``
+     - 0.65 to 0.74
+     - 0.732
+     - 0.732
+     - 0.647
+     - 0.638
+     - 0.733
+     - 0.646
+   * - well_standin
+     - ``bs_over_ct_v``
+     - 0.65 to 0.74
+     - 0.736
+     - 0.741
+     - 0.653
+     - 0.640
+     - 0.740
+     - 0.650
+   * - well_standin
+     - ``bf_forward_ns``
+     - 0.38 to 0.62
+     - 0.591
+     - 0.623
+     - 0.384
+     - 0.283
+     - 0.588
+     - 0.348
+   * - well_standin
+     - ``bs_follow_ns``
+     - at most 0.22
+     - 0.131
+     - 0.216
+     - 0.152
+     - 0.102
+     - 0.131
+     - 0.153
+
+The over-voltage handshake keeps its order at every crossing: SCM is sensed off before S0X closes, and the two
+gates are never above VO1 together. S0X sees 3.43 to 3.64 V in the ovp_interlock bench, above the 3.3 V of the
+stress rows, as at the sign-off corners; AC peaks above the request's level before the request rises. That
+start is listed in ``signoff/pending`` as cold_start_strong. The start devices carry the most before release at
+fast_cold_high, 171 mA at 1.2 V against 139 mA at fast_hot; after release they stay within the sign-off
+corners' range.
+
+Whole circuit
+-------------
+The figures below come from ``signoff sim -j 6 benches/crossed.toml regulation_strong startup --corner
+fast_cold_high,slow_bcs_cold,fast_wcs_hot`` at commit 2a9d4d6, schematic, which runs what ``make
+crossed_circuit`` runs. regulation_strong is judged as in the sign-off (k = 0.08, 10 kohm, 100 cycles), and the
+start from empty outputs (k = 0.05, 1 kohm) by ``tools/startup_post.py --empty`` as in ``make startup``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - fast_cold_high
+     - slow_bcs_cold
+     - fast_wcs_hot
+   * - regulation_strong ``error_pct``
+     - at most 5
+     - 5.92 (VO1 1.271 V)
+     - 4.05 (VO1 1.249 V)
+     - 6.99 (VO1 1.284 V)
+   * - regulation_strong ``stress_v``
+     - at most 3.3
+     - 3.19
+     - 3.17
+     - 3.10
+   * - startup ``release_us``
+     - reported
+     - none: stopped at 4.004 us
+     - 4.386
+     - 3.669
+   * - startup ``reach_us``
+     - reported
+     - none
+     - 4.386
+     - 4.236
+   * - startup ``stress_v``
+     - at most 3.3
+     - none
+     - 3.35 (MP, before release)
+     - 3.19 (MP)
+   * - startup verdict
+     - pass
+     - fail (solver stop)
+     - fail (stress)
+     - pass
+
+regulation_strong misses its 5 % at fast_cold_high and fast_wcs_hot on VO1's peak, as at the four sign-off
+corners (6.54 to 7.58 %), and meets it at slow_bcs_cold; its worst device is in ``fw_driver`` at every
+crossing, within 3.3 V. The fast and cold crossing, where the stop current is highest, is not the worst: VO1
+overshoots more at fast_wcs_hot. Both misses are the regulation_strong and regulation_fast_cold rows of
+``signoff/pending``.
+
+The start at slow_bcs_cold fails as at slow_cold and slow_hot: 7 ns before reset release, with VO2 at 2.508 V,
+MN's body diode takes AC to -0.84 V at -20 C, and MP sees 3.35 V from VO2 to AC. At fast_cold_high the deck
+stops with "timestep too small" on the VO1 meter at 4.004 us, 1.4 ns after reset release, while FON and S0X's
+gate rise with 147 mA in MP's body diode. A hand run of the same deck with a 0.2 ns step ceiling in place of
+0.5 ns ran to 10 us and passed: reset released at 4.003 us, both outputs in their windows at 4.683 us, VO1 at
+most 1.252 V and VO2 at most 2.613 V after release, and 3.15 V on a device of ``fw_driver`` (3.05 V before
+release). The deck was not changed, so ``make crossed_circuit`` still fails there (``doc/failures.rst``).
+
+Both are listed under cold_start in ``signoff/pending``.
 
 Not run
 -------
-The stop path was left out of these runs, because it misses its 3.5 ns row at all four sign-off corners (see
-the design failures). Benches of more than one block (the whole-circuit decks) and the trim searches were not
-run at these corners.
+The trim searches (``trim``, ``out_trim``), the ad_swing bench, mismatch samples, ``make startup_strong``, the
+release and load_step decks, and the regulation_weak and pce decks were not run at these corners.

@@ -686,3 +686,13 @@ whole-circuit run time goes"), reached on another Newton path. Fix: a ``.nodeset
 fast_hot, as before the change, and still finds no operating point at slow_cold. A further ``.nodeset`` of the
 shifted outputs and latch nodes at their running values made the tt operating point fail again, so it was
 left out.
+
+Start deck stops at reset release at fast_cold_high
+---------------------------------------------------
+The start from empty outputs (k = 0.05, 1 kohm) stopped with "timestep too small" on the VO1 meter at 4.004 us
+at the crossed corner fast_cold_high (ff, -20 C, bcs), 1.4 ns after reset release, while FON and S0X's gate rose
+with 147 mA in MP's body diode (``signoff sim benches/crossed.toml startup``, commit 2a9d4d6, schematic). No
+node was NaN in the last saved points. The same deck with its step ceiling cut from 0.5 ns to 0.2 ns ran to
+10 us in 48 minutes on one thread and passed (release 4.003 us, both outputs in their windows at 4.683 us,
+stress 3.15 V; hand run of that deck). Not fixed: the generated start decks keep 0.5 ns, since a new ceiling
+would need every ``make startup`` run again, and the run stays a listed miss of ``make crossed_circuit``.

@@ -102,9 +102,13 @@ Outside CI, `make startup` (k = 0.05, 1 kohm, from empty outputs) releases reset
 slow_hot, where the on-threshold switch of ad_p sees 3.71 and 3.31 V before release (`signoff/pending`,
 `doc/failures.rst`). `make startup_strong` (k = 0.08, 10 kohm, judged from t = 0) still fails (commit 42cbfce). The
 over-voltage freewheel now holds VO2 at 2.74 V before release, against 2.87 V before, but AC peaks at 3.56 V and a
-device of ad_p sees 3.73 V, and after release VO1 reaches 1.278 V (`doc/failures.rst`). The crossed corners are in
-`doc/crossed_corners.rst`. The whole-circuit run time, the faster solver settings tried at every corner and the NaN
-from the gate current of the kit's PSP103 that stops them are in `doc/failures.rst`.
+device of ad_p sees 3.73 V, and after release VO1 reaches 1.278 V (`doc/failures.rst`). At the six crossed corners
+of `doc/crossed_corners.rst` every block row holds except stop_path, as at the sign-off corners, and the drawn ad_p
+core is slowest at slow_bcs_cold (6.79 ns extracted, commit 2a9d4d6). Of the whole circuit, regulation_strong reads
+5.92, 4.05 and 6.99 % at fast_cold_high, slow_bcs_cold and fast_wcs_hot; the start from empty outputs passes at
+fast_wcs_hot, fails on stress at slow_bcs_cold and stops in the solver at fast_cold_high (`signoff/pending`). The
+whole-circuit run time, the faster solver settings tried at every corner and the NaN from the gate current of the
+kit's PSP103 that stops them are in `doc/failures.rst`.
 
 ## Use
 
@@ -124,7 +128,8 @@ Two commands set up and run everything on a fresh machine with the kit under `$P
 | `make startup` | transistor start at k = 0.05 and 1 kohm from empty outputs at the four corners, and from every node at 0 V at tt, judged by `tools/startup_post.py --empty` on reset release, both outputs inside their 5 % windows together and stress from t = 0; each run prints `verdict = pass`, `fail` or `incomplete`, and the target fails unless every run passes |
 | `make startup_strong` | cold start at k = 0.08 and 10 kohm, judged by `tools/startup_post.py` from t = 0; its last line reads `verdict = pass`, `fail` or `incomplete`, and a run cut short by the solver is never a pass |
 | `make runtime` | every whole-circuit run at every corner on one thread each, written to `doc/runtime.rst` |
-| `make crossed` | each block's shortest bench at the crossed corners of `benches/crossed.toml` |
+| `make crossed` | each block's shortest bench and the drawn ad_p core at the crossed corners of `benches/crossed_corners.toml` |
+| `make crossed_circuit` | regulation_strong and the start from empty outputs at the three crossed corners that the whole circuit does not share with the sign-off; fails unless each start prints `verdict = pass` |
 | `make benches` | regenerates the whole-circuit decks from the behavioural link model |
 | `make study` | repeats the control-law study (`model/park.py` holds the parking study) |
 | `make picture` | redraws `doc/ad_p_layout.png` |
