@@ -416,7 +416,7 @@ The block benches without a row, from the same run, against the ranges at the fo
      - 2.96
      - 2.60
    * - ovp_interlock
-     - ``stress_v`` (S0X)
+     - ``stress_v`` (V)
      - 3.47 to 3.64
      - 3.55
      - 3.64
@@ -507,11 +507,11 @@ The block benches without a row, from the same run, against the ranges at the fo
      - 0.153
 
 The over-voltage handshake keeps its order at every crossing: SCM is sensed off before S0X closes, and the two
-gates are never above VO1 together. S0X sees 3.43 to 3.64 V in the ovp_interlock bench, above the 3.3 V of the
-stress rows, as at the sign-off corners; AC peaks above the request's level before the request rises. That
-start is listed in ``signoff/pending`` as cold_start_strong. The start devices carry the most before release at
-fast_cold_high, 171 mA at 1.2 V against 139 mA at fast_hot; after release they stay within the sign-off
-corners' range.
+gates are never above VO1 together. The worst device of the ovp_interlock bench sees 3.43 to 3.64 V (S0X at four
+crossings, MN at fast_hot_low, MP at slow_bcs_cold), above the 3.3 V of the stress rows, as at the sign-off
+corners; AC peaks above the request's level before the request rises. That start is listed in ``signoff/pending``
+as cold_start_strong. The start devices carry the most before release at fast_cold_high, 171 mA at 1.2 V against
+139 mA at fast_hot; after release they stay within the sign-off corners' range.
 
 Whole circuit
 -------------
