@@ -518,7 +518,10 @@ Whole circuit
 The figures below come from ``signoff sim -j 6 benches/crossed.toml regulation_strong startup --corner
 fast_cold_high,slow_bcs_cold,fast_wcs_hot`` at commit 2a9d4d6, schematic, which runs what ``make
 crossed_circuit`` runs. regulation_strong is judged as in the sign-off (k = 0.08, 10 kohm, 100 cycles), and the
-start from empty outputs (k = 0.05, 1 kohm) by ``tools/startup_post.py --empty`` as in ``make startup``.
+start from empty outputs (k = 0.05, 1 kohm) by ``tools/startup_post.py --empty`` as in ``make startup``. The six runs went six at a time
+on eight cores, one thread each, with two block runs beside them at first; from the deck's writing to the last line
+of its log they took 50.0, 47.1 and 40.8 minutes for regulation_strong and 6.8 (stopped), 32.5 and 32.5 minutes for
+the start, in the order of the table. CPU time was not recorded.
 
 .. list-table::
    :header-rows: 1
