@@ -42,7 +42,7 @@ build/layout/ad_p.gds: layout/ad_p.tcl layout/rhigh_layers.py
 clean:
 	rm -rf build spec
 
-.PHONY: test benches startup startup_strong sweeps study runtime crossed
+.PHONY: test benches startup startup_strong sweeps study runtime crossed crossed_circuit
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -116,8 +116,6 @@ CROSSED_CORNERS := slow_cold_high,slow_hot_high,fast_hot_low,fast_cold_high,slow
 CROSSED_CIRCUIT_CORNERS := fast_cold_high,slow_bcs_cold,fast_wcs_hot
 comma := ,
 
-.PHONY: crossed_circuit
-
 # stop_path misses its row, so the first run fails; the second runs all the same
 crossed: netlists selector layout
 	@status=0; \
@@ -127,7 +125,7 @@ crossed: netlists selector layout
 	  --out build/crossed_ad_p || status=1; \
 	exit $$status
 
-# about an hour a run on one thread; regulation_strong misses its row, and the starts are judged all the same
+# 30 to 50 minutes a run on one thread; regulation_strong misses its row, and the starts are judged all the same
 crossed_circuit: netlists selector
 	@status=0; \
 	signoff sim -j $(CROSSED_JOBS) benches/crossed.toml regulation_strong startup --corner $(CROSSED_CIRCUIT_CORNERS) \
