@@ -57,10 +57,11 @@ fast_cold_high, slow_bcs_cold and fast_wcs_hot are new.
 
 Blocks and the drawn core
 -------------------------
-The figures below come from ``make crossed CROSSED_JOBS=2`` on a clean clone of commit 2a9d4d6, on schematics,
-and on the extracted ad_p for ``ad_p_delay``. Each limit is the one of the row that holds the figure at the
-sign-off corners; the delay rows of the active diodes and the guard are set at slow_cold only, and are compared
-here with the same numbers.
+The figures below come from ``make crossed CROSSED_JOBS=2`` on a clean clone of commit 2a9d4d6, on schematics, and
+on the extracted ad_p for ``ad_p_delay``. At that commit the target stopped after its first command, whose
+stop_path row fails, so the ``ad_p_delay`` figures come from its second command run by hand in the same clone; the
+target now runs both. Each limit is the one of the row that holds the figure at the sign-off corners; the delay
+rows of the active diodes and the guard are set at slow_cold only, and are compared here with the same numbers.
 
 .. list-table::
    :header-rows: 1
